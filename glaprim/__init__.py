@@ -1,0 +1,3 @@
+from glaprim.cell import Cell, Port, Rect, ParameterError
+
+__all__ = ["Cell", "Port", "Rect", "ParameterError"]

@@ -1,0 +1,220 @@
+from dataclasses import dataclass, field
+
+from glaprim import netlist
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def implant_margin(layer):
+    """How far Magic's GDS output reaches past a painted type.
+
+    Thick-oxide diffusion gets ThickGateOx and thin p+ diffusion gets pSD
+    around it, which the drawn type does not show."""
+    from glaprim import kit
+    if layer.startswith("hv") and layer.endswith(("sd", "sc", "diff", "diffc")):
+        return kit.rule("TGO_a")
+    if layer in ("psd", "psc"):
+        return kit.rule("pSD_c1")
+    return 0.0
+
+
+class ParameterError(ValueError):
+    """A primitive was asked for something it cannot draw."""
+
+    def __init__(self, parameter, message):
+        self.parameter = parameter
+        super().__init__(f"{parameter}: {message}")
+
+
+@dataclass(frozen=True)
+class Rect:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def __post_init__(self):
+        for name in ("x0", "y0", "x1", "y1"):
+            object.__setattr__(self, name, snap(getattr(self, name)))
+        if self.x1 < self.x0 or self.y1 < self.y0:
+            raise ValueError(f"rect with negative size: {self}")
+
+    @property
+    def width(self):
+        return snap(self.x1 - self.x0)
+
+    @property
+    def height(self):
+        return snap(self.y1 - self.y0)
+
+    @property
+    def center(self):
+        return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+
+    def moved(self, dx, dy):
+        return Rect(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Rect(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        if other is None:
+            return self
+        return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
+                    max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def contains(self, other):
+        return (self.x0 <= other.x0 and self.y0 <= other.y0
+                and self.x1 >= other.x1 and self.y1 >= other.y1)
+
+    def tcl(self):
+        return f"box {self.x0:g}um {self.y0:g}um {self.x1:g}um {self.y1:g}um"
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    layer: str
+    rect: Rect
+
+    def moved(self, dx, dy):
+        return Port(self.name, self.layer, self.rect.moved(dx, dy))
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: "Cell"
+    dx: float
+    dy: float
+
+    def port(self, name):
+        return self.cell.port(name).moved(self.dx, self.dy)
+
+    def ports(self, prefix):
+        return [p.moved(self.dx, self.dy) for p in self.cell.ports if p.name.startswith(prefix)]
+
+    @property
+    def bbox(self):
+        return self.cell.bbox.moved(self.dx, self.dy)
+
+
+@dataclass
+class Cell:
+    """A layout cell and the netlist template that describes the same circuit.
+
+    Coordinates are in um on the 5 nm grid. Layers are Magic type names of
+    the kit's technology (metal1, via1, hvpsd, ...)."""
+
+    name: str
+    template: str
+    values: dict = field(default_factory=dict)
+    ports: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    lines: list = field(default_factory=list)
+    port_order: list = field(default_factory=list)
+
+    # drawing
+    def paint(self, layer, rect):
+        self.shapes.append((layer, rect))
+        self.lines.append(f"{rect.tcl()}\npaint {layer}")
+        return rect
+
+    def wire(self, layer, x0, y0, x1, y1, width):
+        """A straight wire of the given width between two points on one axis."""
+        half = width / 2
+        if abs(y1 - y0) < 1e-9:
+            rect = Rect(min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        elif abs(x1 - x0) < 1e-9:
+            rect = Rect(x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+        else:
+            raise ValueError("a wire runs along one axis")
+        return self.paint(layer, rect)
+
+    def place(self, cell, name, dx, dy):
+        instance = Instance(name, cell, snap(dx), snap(dy))
+        self.instances.append(instance)
+        box = instance.bbox
+        self.lines.append(
+            f"box 0 0 0 0\ngetcell {cell.name}\nidentify {name}\n"
+            f"move to {box.x0:g}um {box.y0:g}um")
+        return instance
+
+    def add_device(self, device, name, cx, cy):
+        """Place a kit device from Magic's generator with its centre at (cx, cy)."""
+        placed = device.placed(name, snap(cx), snap(cy))
+        self.devices.append(placed)
+        self.lines.append(
+            f"box 0 0 0 0\nmagic::gencell sg13g2::{device.kind} {name} {device.parameter_text()}\n"
+            f"select cell {name}\nmove to {placed.bbox.x0:g}um {placed.bbox.y0:g}um\nselect clear")
+        return placed
+
+    def add_port(self, name, layer, rect):
+        port = Port(name, layer, rect)
+        self.ports.append(port)
+        return port
+
+    def port(self, name):
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise KeyError(f"cell {self.name} has no port {name}")
+
+    # views
+    @property
+    def bbox(self):
+        box = None
+        for layer, rect in self.shapes:
+            box = rect.grown(implant_margin(layer)).union(box)
+        for device in self.devices:
+            box = device.bbox.union(box)
+        for instance in self.instances:
+            box = instance.bbox.union(box)
+        if box is None:
+            raise ValueError(f"cell {self.name} is empty")
+        return box
+
+    def subcells(self):
+        """Every cell placed below this one, deepest first, each once."""
+        seen = {}
+        for instance in self.instances:
+            for cell in instance.cell.subcells():
+                seen.setdefault(cell.name, cell)
+            seen.setdefault(instance.cell.name, instance.cell)
+        return list(seen.values())
+
+    def body_tcl(self):
+        lines = list(self.lines)
+        order = self.port_order or [p.name for p in self.ports]
+        for index, port_name in enumerate(order, 1):
+            port = self.port(port_name)
+            lines.append(f"{port.rect.tcl()}\nlabel {port.name} c {port.layer}\n"
+                         f"port make {index}")
+        return "\n".join(lines)
+
+    def magic_tcl(self, gds_path):
+        parts = ["drc off", "snap internal"]
+        for cell in self.subcells() + [self]:
+            parts.append(f"load {cell.name} -silent\n{cell.body_tcl()}\nsave {cell.name}")
+        parts.append(f"load {self.name}\nselect top cell\nexpand\nwriteall force")
+        parts.append(f"gds write {gds_path}\nquit -noprompt")
+        return "\n\n".join(parts) + "\n"
+
+    def subckt(self):
+        return netlist.render(self.template, name=self.name, **self.values)
+
+    def spice(self):
+        blocks = []
+        seen = set()
+        for cell in self.subcells() + [self]:
+            if cell.name not in seen:
+                seen.add(cell.name)
+                blocks.append(cell.subckt())
+        return "\n".join(blocks)

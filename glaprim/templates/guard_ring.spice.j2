@@ -1,0 +1,5 @@
+.subckt {{ name }} {% for port in ports %}{{ port }} {% endfor %}{{ net }}
+{% if inner %}
+Xinner {% for port in ports %}{{ port }} {% endfor %}{{ net }} {{ inner }}
+{% endif %}
+.ends

@@ -1,0 +1,17 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent))
+
+from glaprim import magic  # noqa: E402
+
+
+@pytest.fixture
+def built(tmp_path):
+    """Write a cell's GDS and netlist into the test's own folder."""
+    def build(cell):
+        gds = magic.write_gds(cell, tmp_path / "gds" / f"{cell.name}.gds", tmp_path / "magic" / cell.name)
+        return gds, cell.spice()
+    return build

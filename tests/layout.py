@@ -1,0 +1,64 @@
+import klayout.db as db
+
+# GDS layer numbers of the kit's metals; labels sit on datatype 25
+METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+
+
+def read(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{gds} has {len(tops)} top cells")
+    return layout, tops[0]
+
+
+def region(layout, top, layer, datatype=0):
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+def labels(layout, top, layer):
+    """Text strings and points (um) on a metal's label layer of the top cell only."""
+    index = layout.find_layer(layer, 25)
+    found = []
+    if index is None:
+        return found
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            found.append((shape.text.string, point.x * layout.dbu, point.y * layout.dbu))
+    return found
+
+
+def port_on_metal(layout, top, port):
+    """True when a label of the port lies on drawn metal of its layer."""
+    layer = METALS[port.layer]
+    metal = region(layout, top, layer)
+    for text, x, y in labels(layout, top, layer):
+        if text != port.name:
+            continue
+        point = db.Box(round(x / layout.dbu) - 1, round(y / layout.dbu) - 1,
+                       round(x / layout.dbu) + 1, round(y / layout.dbu) + 1)
+        if not (db.Region(point) & metal).is_empty():
+            return True
+    return False
+
+
+def closed_rings(layout, top):
+    """Merged Activ polygons with a hole that holds every gate of the cell."""
+    active = region(layout, top, *ACTIV).merged()
+    gates = region(layout, top, *GATPOLY) & region(layout, top, *ACTIV)
+    rings = []
+    for polygon in active.each():
+        if polygon.holes() == 0:
+            continue
+        inside = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        hole = inside - db.Region(polygon)
+        if (gates - hole).is_empty():
+            rings.append(polygon)
+    return rings
