@@ -5,6 +5,7 @@ INSTALLED := build/.installed
 
 all: $(INSTALLED)
 	$(PYTHON) -m glaprim.build --root build
+	$(PYTHON) -m blocks.lvds_tx.build --root build
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'

@@ -141,7 +141,8 @@ class Cell:
     def place(self, cell, name, dx, dy):
         instance = Instance(name, cell, snap(dx), snap(dy))
         self.instances.append(instance)
-        box = instance.bbox
+        # magic moves by the extent of what is painted, which has no implant margins
+        box = cell.drawn_bbox.moved(instance.dx, instance.dy)
         self.lines.append(
             f"box 0 0 0 0\ngetcell {cell.name}\nidentify {name}\n"
             f"move to {box.x0:g}um {box.y0:g}um")
@@ -170,13 +171,24 @@ class Cell:
     # views
     @property
     def bbox(self):
+        """The extent of the cell in GDS, with the implants that Magic adds."""
+        return self._extent(True)
+
+    @property
+    def drawn_bbox(self):
+        """The extent of what is painted in Magic."""
+        return self._extent(False)
+
+    def _extent(self, implants):
         box = None
         for layer, rect in self.shapes:
-            box = rect.grown(implant_margin(layer)).union(box)
+            margin = implant_margin(layer) if implants else 0.0
+            box = rect.grown(margin).union(box)
         for device in self.devices:
             box = device.bbox.union(box)
         for instance in self.instances:
-            box = instance.bbox.union(box)
+            inner = instance.cell.bbox if implants else instance.cell.drawn_bbox
+            box = inner.moved(instance.dx, instance.dy).union(box)
         if box is None:
             raise ValueError(f"cell {self.name} is empty")
         return box

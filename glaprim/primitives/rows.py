@@ -119,8 +119,8 @@ class FingerRow:
         return box
 
 
-def ring_around(cell, content, channel, thick, net, clearance=0.6):
+def ring_around(cell, content, channel, thick, net, clearance=0.6, with_port=True):
     """A p+ ring around NMOS content or an n+ well ring around PMOS content."""
     kind = "p" if channel == "n" else "n"
     box = content.grown(clearance)
-    return draw_ring(cell, box, kind, thick, net)
+    return draw_ring(cell, box, kind, thick, net, with_port)

@@ -1,0 +1,108 @@
+Design review
+=============
+
+``lvds_tx`` is a current-steering H-bridge driver whose output common mode is held by a common-mode feedback loop.
+A reference chain turns ``vbg`` from ``ptat_bias`` into the tail currents and into ``vcm_ref``, and a level shifter and pre-driver bring ``din`` from the 1.2 V domain to the switch gates.
+The design review of the architecture examined this plan by reading it and by short kit simulations before any design work.
+It found the faults below, each shown with a failing case, and the plan was changed for each.
+The coverage column names the test or run that covers each fix and, for a part not built yet, its entry in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - DR1
+     - With the kit's npn13G2 model the temperature-flat ``vbg`` lies at 1.04 to 1.07 V, not 1.2 V. Sizing ``Rref`` and ``Rset`` from 1.2 V puts ``vcm_ref`` at 1.08 to 1.11 V, so VOS falls below the specification's 1.125 V at every corner.
+     - high
+     - ``vbg`` is sized for zero slope at the kit's flat point, and the ``lvds_tx`` sizing reads it from the ``ptat_bias`` sizing. The corner spread of ``vbg`` is carried into the VOD and VOS budgets and into the VOD check.
+     - Not built yet, listed in ``signoff/pending`` as cell:ptat_bias and row:vod_check. ``blocks/ptat_bias/sizing.py`` will feed ``vbg`` to the ``lvds_tx`` sizing, and the VOD check will compare the designed VOD with the measured one.
+   * - DR2
+     - A 40 µm PMOS switch with its well on ``vdd`` drops about 1.2 V at ss_hot and leaves the tail source 0.4 V instead of the 1.3 V budgeted. The source falls into triode and VOD drops to 234 to 263 mV.
+     - high
+     - The PMOS switches sit in their own well tied to the tail node. About 80 µm of PMOS and 40 µm of NMOS switch leave about 0.8 V on each side at ss_hot, and the larger gate charge is carried into the pre-driver and ``vdd`` rows.
+     - The ``stage`` bench on the extracted ``lvds_stage`` cell, with the row ``stage.headroom_mv`` of at least 150 mV at all five corners in ``signoff/lvds_tx.toml``. The kit sweep at ss_hot in ``blocks/lvds_tx/sizing.py`` chooses the switch widths. Both are built together with the ``lvds_stage`` cell.
+   * - DR3
+     - The CI budget assumed 8 cores, but a runner may have only 2. With the LTRA line the cost of a transient grows with the square of its time points, so an enable bench of 10 µs at a 10 ps step would take hours per corner.
+     - high
+     - Every budget is stated for 2 cores. Each bench states its stop time and maximum step, and the 1 ms start-up ramp runs without the line. A fault build remakes only the cells its patch touches.
+     - The wall time of every CI step is recorded in the closing note of each change, and every bench states its stop time and maximum step. The only benches so far are the ``stage`` bench (DC operating points) and the mirror benches of the primitives.
+   * - DR4
+     - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
+     - medium
+     - Both pairs switch at the same instant, and make-before-break comes from overlap within each pair.
+     - Not built yet, listed in ``signoff/pending`` as spec:rise and spec:fall. The P to N gate skew in the pre-driver must stay under 20 ps at tt, and the ``edge`` bench covers the edges.
+   * - DR5
+     - A fault patch that halves the unit width shared by the mirror reference and outputs keeps the ratio at 140. The tail moves from 3.60 to 3.57 mA, VOD stays near 355 mV and the fault is never caught.
+     - medium
+     - The patch halves the W of the tail source's output devices only, which gives about 1.75 mA against a fixed sink near 3 mA and a VOD near 174 mV.
+     - Not built yet, listed in ``signoff/pending`` as fault:tail_source_half_width. A test will check that the patched sizing has half the output-to-reference ratio.
+   * - DR6
+     - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
+     - medium
+     - The crossing study adds ss and sf at -40 °C and 125 °C with ``vdd`` 3.6 V and ``vddl`` 1.08 V and runs the ``edge`` bench there. The ``dc`` bench reaches its states by a transient on ``din``.
+     - Not built yet, listed in ``signoff/pending`` as row:dcd and row:startup. The ``edge`` bench will print ``dcd_ps`` (at most 30 ps) at those crossings, and the ``startup`` bench will run its 1 ms ramp at ss, -40 °C and 3.0 V.
+   * - DR7
+     - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
+     - medium
+     - The binding row is the VOS overshoot after a common-mode current step into both outputs, with the line and with bare pads. The open-loop margin becomes a design figure.
+     - Not built yet, listed in ``signoff/pending`` as row:cmfb_overshoot. The ``cmfb`` bench will give the overshoot row (at most 25 %), and the characterisation runner will take an open-loop phase margin of at least 45° on a rendered schematic with a loop-breaking probe.
+   * - DR8
+     - In rppd, R1 to R3 need about 3,750 µm² of resistor body, more than the whole 60 µm × 60 µm cell. At 0.35 µA the cell draws 5.4 µW at ss_hot, over the specification's 5 µW stretch limit.
+     - medium
+     - R1 to R3 are drawn in rhigh. IPTAT is lowered and the bias power is budgeted at ss_hot.
+     - Not built yet, listed in ``signoff/pending`` as cell:ptat_bias and stretch:bias_power. R1 to R3 will be drawn in rhigh with nSD and EXTBlock added by the ``klayout.db`` step, and the sizing will set IPTAT to about 0.28 µA.
+
+Second review of the plan
+-------------------------
+
+A second review compared the plan with the specification by reading alone, and nothing was simulated.
+Each case below held for the plan as written.
+The rule adopted applies to the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 34 18
+
+   * - case
+     - failing case
+     - severity
+     - rule
+     - status
+   * - 1
+     - The eye rows pass when the transmitter loses bits or inverts the data. The eye script reads only the termination waveform, so a bit dropped by a slow level shifter at ss_hot reads as a good bit of the other value. An extra inverter swaps ``outp`` and ``outn`` unseen, because VOD is a magnitude and the eye is symmetric.
+     - high
+     - The eye script is given the sent PRBS7 bits, classes each received bit by its sent value after one fixed delay, and fails on any wrong bit. ``din`` high means ``outp`` above ``outn``.
+     - Not built yet, listed in ``signoff/pending`` as review:1.
+   * - 2
+     - The start-up row passes when the bias core never starts. A dead core leaves ``vptat`` near 0 V and VOS flat, which counts as settled to its own final value at once. The enable row has the same weakness.
+     - high
+     - The ``startup`` and ``enable`` rows must reach fixed targets within their time limit: ``vptat`` within 2 % of its running value at that corner, VOS within 1.125 to 1.375 V, and VOD within 250 to 450 mV.
+     - Not built yet, listed in ``signoff/pending`` as review:2.
+   * - 3
+     - At ss, -40 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the crossing study runs only the ``dc`` and ``edge`` benches with 5 ns bits. A level shifter of 1.5 ns passes there, although a lone 1 ns bit is lost.
+     - medium
+     - The ``eye`` bench also runs at 1 Gbit/s at the four crossings with ``vdd`` 3.6 V and ``vddl`` 1.08 V, and the received bits are compared with the sent bits.
+     - Not built yet, listed in ``signoff/pending`` as review:3.
+   * - 4
+     - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
+     - high
+     - Each state is held for at least 2 µs and VOS is read only after it has stopped moving. The ``dc`` bench has no line, so it can use a longer maximum step.
+     - Not built yet, listed in ``signoff/pending`` as review:4.
+   * - 5
+     - No bench checks that ``en`` low turns the driver off. The ``enable`` bench starts with ``en`` low and times VOS to its final value, so a driver that stays on passes in zero time, and one with only the sink left on passes as well.
+     - medium
+     - A project row at every corner, after ``en`` goes from high to low, limits the ``vdd`` current and the current into each output forced across the LVDS range, and checks that ``vptat`` stays valid.
+     - Not built yet, listed in ``signoff/pending`` as review:5.
+   * - 6
+     - After a load current step VOS returns almost to where it began. Overshoot as a share of VOS passes a ringing loop, and as a share of the settled change it fails a well-damped one.
+     - medium
+     - ``overshoot_pct`` is the first swing past settled VOS on the opposite side divided by the initial peak, both measured from settled VOS. The limit stays at 25 %.
+     - Not built yet, listed in ``signoff/pending`` as review:6.

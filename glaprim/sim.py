@@ -1,0 +1,84 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from glaprim import kit, netlist
+
+LIMITS = Path("signoff/lvds_tx.limits.toml")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+    params: dict = field(default_factory=dict)
+
+
+def corners(limits=LIMITS):
+    """The corners of a limits file, by name."""
+    with open(limits, "rb") as handle:
+        data = tomllib.load(handle)
+    found = {}
+    for entry in data.get("corner", []):
+        entry = dict(entry)
+        found[entry["name"]] = Corner(**entry)
+    if not found:
+        raise ValueError(f"{limits} has no [[corner]]")
+    return found
+
+
+def header(corner):
+    """Model loads, temperature and supply parameters of one corner."""
+    return netlist.render("sim_header.spice.j2", corner=corner)
+
+
+def run(deck, folder, timeout=600):
+    """Run one deck in batch ngspice, one thread, in a folder of its own.
+
+    Returns the figures printed as 'name = value', each name with the list of
+    its values in order. A run that fails, prints an error or a value that is
+    no number raises."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spiceinit = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed ({result.returncode}) in {folder}")
+    for line in log.splitlines():
+        if re.search(r"^\s*Error|error:|singular matrix|Timestep too small", line, re.I):
+            raise RuntimeError(f"ngspice reported '{line.strip()}' in {folder}")
+    return figures(log)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1).startswith("@"):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if value != value:
+            raise ValueError(f"figure {match.group(1)} is not a number")
+        found.setdefault(match.group(1), []).append(value)
+    return found
