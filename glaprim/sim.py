@@ -42,7 +42,17 @@ def header(corner):
     return netlist.render("sim_header.spice.j2", corner=corner)
 
 
-def run(deck, folder, timeout=600):
+def bench(deck_path, netlists, corner, root="."):
+    """A bench deck with the corner's header and the cells' netlists after its title line."""
+    lines = Path(deck_path).read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{deck_path} is empty")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(Path(root).resolve()))
+    cells = "\n".join(Path(n).read_text() for n in netlists)
+    return f"{lines[0]}\n{header(corner)}\n{cells}\n{body}\n"
+
+
+def run(deck, folder, names=(), timeout=600):
     """Run one deck in batch ngspice, one thread, in a folder of its own.
 
     Returns the figures printed as 'name = value', each name with the list of
@@ -65,20 +75,27 @@ def run(deck, folder, timeout=600):
     for line in log.splitlines():
         if re.search(r"^\s*Error|error:|singular matrix|Timestep too small", line, re.I):
             raise RuntimeError(f"ngspice reported '{line.strip()}' in {folder}")
-    return figures(log)
+    return figures(log, names)
 
 
-def figures(text):
+def figures(text, names=()):
+    """Values printed as 'name = value'; each of names must be there, and a number."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match or match.group(1).startswith("@"):
             continue
+        name = match.group(1)
         try:
             value = float(match.group(2))
         except ValueError:
+            if name in names:
+                raise ValueError(f"figure {name} is no number: {line.strip()!r}") from None
             continue
         if value != value:
-            raise ValueError(f"figure {match.group(1)} is not a number")
-        found.setdefault(match.group(1), []).append(value)
+            raise ValueError(f"figure {name} is not a number")
+        found.setdefault(name, []).append(value)
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ValueError(f"no value printed for {', '.join(missing)}")
     return found

@@ -62,3 +62,19 @@ def closed_rings(layout, top):
         if (gates - hole).is_empty():
             rings.append(polygon)
     return rings
+
+
+def gates_outside_rings(layout, top):
+    """Gate area that no closed tap ring surrounds, and the number of such rings."""
+    active = region(layout, top, *ACTIV).merged()
+    gates = region(layout, top, *GATPOLY) & region(layout, top, *ACTIV)
+    covered = db.Region()
+    rings = 0
+    for polygon in active.each():
+        if polygon.holes() == 0:
+            continue
+        hole = db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
+        if not (gates & hole).is_empty():
+            rings += 1
+            covered += hole
+    return gates - covered, rings

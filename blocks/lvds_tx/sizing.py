@@ -72,6 +72,9 @@ def tail_deck(corner, channel, current, drain_voltage):
 
 
 def first(values, candidates, test):
+    """The first candidate, in sweep order, whose value passes test."""
+    if len(values) != len(candidates):
+        raise ValueError(f"the sweep gave {len(values)} values for {len(candidates)} candidates")
     for value, candidate in zip(values, candidates):
         if test(value):
             return candidate, value
@@ -85,7 +88,7 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
 
     # switch widths from the headroom they leave
     for channel in ("p", "n"):
-        sweep = sim.run(switch_deck(corner, channel), folder / f"switch_{channel}")["headroom"]
+        sweep = sim.run(switch_deck(corner, channel), folder / f"switch_{channel}", ["headroom"])["headroom"]
         fingers, headroom = first(sweep, SWEEP_FINGERS, lambda h: h >= HEADROOM)
         result[f"switch_{channel}"] = {
             "device": DEVICE[channel], "w": SWITCH_FINGER[channel], "l": SWITCH_L[channel],
@@ -98,7 +101,7 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
         "sink_fixed": ("n", TAIL * FIXED_SHARE, result["switch_n"]["headroom_v"]),
     }
     for part, (channel, current, drain) in parts.items():
-        figures = sim.run(tail_deck(corner, channel, current, drain), folder / part)
+        figures = sim.run(tail_deck(corner, channel, current, drain), folder / part, ["vdsat"])
         units, vdsat = first(figures["vdsat"], SWEEP_UNITS, lambda v: v <= VDSAT_MAX)
         result[part] = {
             "device": DEVICE[channel], "w": TAIL_FINGER, "l": TAIL_L[channel], "reference_units": 1,

@@ -170,8 +170,9 @@ def lvds_stage(parameters=None):
     for bar, side in zip(s_bars, d_rings):
         via_row(cell, bar.x0 + 0.2, bar.x1 - 0.2, bar.center[1], "metal1", "metal3")
         via_row(cell, side.x0 + 0.3, side.x1 - 0.3, side.center[1], "metal1", "metal3")
-    vss_bus = cell.paint("metal3", Rect(min(r.x0 for r in d_rings), min(r.y0 for r in d_rings),
-                                        max(r.x1 for r in d_rings), max(r.y1 for r in s_bars)))
+    bus_top = max(r.y1 for r in s_bars)
+    vss_bus = cell.paint("metal3", Rect(min(r.x0 for r in d_rings), min(min(r.y0 for r in d_rings), bus_top - TAIL_WIRE),
+                                        max(r.x1 for r in d_rings), bus_top))
     label(cell, "vss", "metal3", vss_bus)
     c_bottom = c_ring.y0 + ring / 2
     for ring_cell in (dfix, dctl):

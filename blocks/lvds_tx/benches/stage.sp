@@ -45,6 +45,10 @@ foreach state 1 0
   let source = (v(vdd) - v(tail_p) - @n.xrs.nsg13_hv_pmos[vdss]) * 1000
   let fixed = (v(tail_n) - @n.xrf.nsg13_hv_nmos[vdss]) * 1000
   let control = (v(tail_n) - @n.xrc.nsg13_hv_nmos[vdss]) * 1000
+  let source_vds = (v(vdd) - v(tail_p)) * 1000
+  let sink_vds = v(tail_n) * 1000
+  echo "source_vds_mv = $&source_vds"
+  echo "sink_vds_mv = $&sink_vds"
   echo "source_headroom_mv = $&source"
   echo "fixed_headroom_mv = $&fixed"
   echo "control_headroom_mv = $&control"
