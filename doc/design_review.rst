@@ -28,7 +28,7 @@ Findings
      - A 40 µm PMOS switch with its well on ``vdd`` drops about 1.2 V at ss_hot and leaves the tail source 0.4 V instead of the 1.3 V budgeted. The source falls into triode and VOD drops to 234 to 263 mV.
      - high
      - The PMOS switches sit in their own well tied to the tail node. About 80 µm of PMOS and 40 µm of NMOS switch leave about 0.8 V on each side at ss_hot, and the larger gate charge is carried into the pre-driver and ``vdd`` rows.
-     - The ``stage`` bench on the extracted ``lvds_stage`` cell, with the row ``stage.headroom_mv`` of at least 150 mV at all five corners in ``signoff/lvds_tx.toml``. The kit sweep at ss_hot in ``blocks/lvds_tx/sizing.py`` chooses the switch widths. Both are built together with the ``lvds_stage`` cell.
+     - The kit sweep at ss_hot in ``blocks/lvds_tx/sizing.py`` chooses the least switch widths that leave 0.8 V (64 µm of PMOS and 48 µm of NMOS). The ``stage`` bench on the extracted ``lvds_stage`` cell holds the row ``stage.headroom_mv`` of at least 150 mV at all five corners in ``signoff/lvds_tx.toml``, and a pytest compares the sweep's headroom with a simulation of the whole stage at ss_hot.
    * - DR3
      - The CI budget assumed 8 cores, but a runner may have only 2. With the LTRA line the cost of a transient grows with the square of its time points, so an enable bench of 10 µs at a 10 ps step would take hours per corner.
      - high
@@ -104,5 +104,5 @@ The rule adopted applies to the part that is not built yet.
    * - 6
      - After a load current step VOS returns almost to where it began. Overshoot as a share of VOS passes a ringing loop, and as a share of the settled change it fails a well-damped one.
      - medium
-     - ``overshoot_pct`` is the first swing past settled VOS on the opposite side divided by the initial peak, both measured from settled VOS. The limit stays at 25 %.
+     - ``overshoot_pct`` is the first swing past settled VOS on the opposite side divided by the initial peak, both measured from settled VOS, against the same limit.
      - Not built yet, listed in ``signoff/pending`` as review:6.

@@ -2,6 +2,7 @@ output stage with static gates, ideal reference currents and a common-mode stand
 * ideal sources and the behavioural common-mode loop belong to the bench, never to the cell
 .include $ROOT/build/sizing/lvds_stage.param
 
+.param vcm=1.25
 vsup vdd 0 {vdd}
 vstate state 0 1
 
@@ -14,7 +15,7 @@ bgnn gn_outn 0 v = v(vdd) * v(state)
 isource ref_source 0 {iref_source}
 ifixed vdd ref_fixed {iref_fixed}
 * stand-in for the CMFB: the controlled sink's reference follows the output common mode
-bcontrol vdd ref_control i = {iref_control} * max(0, 1 + 100 * ((v(outp) + v(outn)) / 2 - 1.25))
+bcontrol vdd ref_control i = {iref_control} * max(0, 1 + 100 * ((v(outp) + v(outn)) / 2 - {vcm}))
 
 rload outp outn 100
 xdut outp outn gp_outp gp_outn gn_outp gn_outn ref_source ref_fixed ref_control tail_p tail_n vdd 0 lvds_stage
