@@ -30,17 +30,3 @@ def via_row(cell, x0, x1, y, low, high, pitch=PITCH):
             x = start + k * pitch
             cell.paint(CUTS[metal], Rect(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2))
 
-
-def via_column(cell, x, y0, y1, low, high, pitch=PITCH):
-    """Cuts from low to high along a vertical line, with a shared pad on every level."""
-    count = max(1, int((y1 - y0) / pitch + 1e-6) + 1)
-    span = (count - 1) * pitch
-    start = snap((y0 + y1 - span) / 2)
-    stack = levels(low, high)
-    for metal in stack:
-        half = 0.15 if metal == low else 0.20
-        cell.paint(metal, Rect(x - half, start - 0.2, x + half, start + span + 0.2))
-    for metal in stack[:-1]:
-        for k in range(count):
-            y = start + k * pitch
-            cell.paint(CUTS[metal], Rect(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2))
