@@ -44,7 +44,7 @@ With ``gp_outp`` and ``gn_outn`` low and high the current flows out of ``outp`` 
 Sizing
 ------
 
-The tail current is 3.5 mA, which gives 350 mV across 100 Ω. The switch widths come from a kit sweep at ss_hot (``vdd`` 3.0 V, 125 °C). Each switch carries the tail current into its output level (VOS ± 175 mV), and the sweep takes the least finger count that leaves at least 0.8 V for the tail device on its side. The tail source and the fixed sink part are then swept in units of two 10 µm fingers, each part with a one-unit reference, at the Vds left by the switches. The sweep takes the least unit count whose saturation voltage (the PSP model's ``vdss``) is at most 0.3 V. The controlled part is sized to carry twice its 15 % share at the density of the fixed part.
+The tail current is 3.5 mA, which gives 350 mV across 100 Ω. The switch widths come from a kit sweep at ss_hot (``vdd`` 3.0 V, 125 °C). Each switch carries the tail current into its output level (VOS ± 175 mV), and the sweep takes the least finger count that leaves at least 0.8 V for the tail device on its side. The tail source and the fixed sink part are then swept in units of two 10 µm fingers, each part with a one-unit reference, at the Vds left by the switches. The saturation voltage is taken as the larger of the PSP model's ``vdss`` and its Vgs − Vth, and the sweep takes the least unit count where it is at most 0.3 V. The controlled part is sized to carry twice its 15 % share at the density of the fixed part.
 
 .. list-table::
    :header-rows: 1
@@ -66,29 +66,31 @@ The tail current is 3.5 mA, which gives 350 mV across 100 Ω. The switch widths 
      - 0.80 V left for the sink
    * - tail source
      - ``sg13_hv_pmos``
-     - 760 / 0.4
-     - 1 : 38 units, 92.1 µA reference
-     - ``vdss`` 0.297 V
+     - 960 / 0.4
+     - 1 : 48 units, 72.9 µA reference
+     - Vgs − Vth 0.299 V, ``vdss`` 0.274 V
    * - fixed sink
      - ``sg13_hv_nmos``
-     - 280 / 0.45
-     - 1 : 14 units, 212.5 µA reference
-     - ``vdss`` 0.293 V
+     - 320 / 0.45
+     - 1 : 16 units, 185.9 µA reference
+     - Vgs − Vth 0.292 V, ``vdss`` 0.280 V
    * - controlled sink
      - ``sg13_hv_nmos``
-     - 100 / 0.45
-     - 1 : 5 units, 105 µA reference
+     - 120 / 0.45
+     - 1 : 6 units, 87.5 µA reference
      - 0.525 mA nominal
+
+A square-law fit of one tail unit through two diode points at ss_hot (50 µA and 200 µA) gives k' = 22.3 µA/V² and Vth = 0.525 V for the PMOS and k' = 71.0 µA/V² and Vth = 0.584 V for the NMOS. By the square law, 0.3 V of overdrive would need 1,397 µm of PMOS and 419 µm of NMOS, 1.5 and 1.3 times the widths that the sweep chose. The hand figure runs high because the fit's Vth lies about 60 mV below the model's own threshold at the operating point. The sweep's sizes are kept, and ``blocks/lvds_tx/sizing.py`` reports the fit beside them.
 
 Layout
 ------
 
-The tail source mirror sits on top, the two PMOS switches below it in one n+ ring on ``tail_p``, then the two NMOS switches in a p+ ring, and the fixed and controlled sink mirrors side by side at the bottom, each in its own p+ ring. Every wire that carries the tail current (``vdd``, ``tail_p``, ``outp``, ``outn``, ``tail_n`` and ``vss``) is 2 µm wide on Metal3 or Metal4. The source and drain bars of the rows are joined to these wires by rows of stacked vias, which are broken where another 2 µm wire crosses on the same metal. The cell measures 3,508 µm² (its bounding box in GDS).
+The tail source mirror sits on top, the two PMOS switches below it in one n+ ring on ``tail_p``, then the two NMOS switches in a p+ ring, and the fixed and controlled sink mirrors side by side at the bottom, each in its own p+ ring. Every wire that carries the tail current (``vdd``, ``tail_p``, ``outp``, ``outn``, ``tail_n`` and ``vss``) is 2 µm wide on Metal3 or Metal4. The source and drain bars of the rows are joined to these wires by rows of stacked vias, which are broken where another 2 µm wire crosses on the same metal. The cell measures 4,324 µm² (its bounding box in GDS).
 
 Testbench
 ---------
 
-The ``stage`` bench (``blocks/lvds_tx/benches/stage.sp``) drives the four gates statically to each logic state and feeds the three mirror references with ideal currents from the sizing. A behavioural stand-in for the common-mode loop sets the controlled sink's reference from the output common mode, with a gain of 100 per volt around ``vcm`` (1.25 V unless the row sets it). 100 Ω is placed across the outputs. The bench prints ``vod_mv`` in both states and ``headroom_mv``, the least Vds minus saturation voltage of the tail source and both sink parts over both states. The saturation voltage is read from replicas of the tail devices in the bench, biased at the gate and drain voltages of the extracted cell, because the devices of an extracted netlist are renumbered and cannot be probed by name. Ideal sources, the stand-in and the replicas belong to the bench and never to the cell.
+The ``stage`` bench (``blocks/lvds_tx/benches/stage.sp``) drives the four gates statically to each logic state and feeds the three mirror references with ideal currents from the sizing. A behavioural stand-in for the common-mode loop sets the controlled sink's reference from the output common mode, with a gain of 100 per volt around ``vcm`` (1.25 V unless the row sets it). 100 Ω is placed across the outputs. The bench prints ``vod_mv`` in both states and ``headroom_mv``, the least Vds minus saturation voltage of the tail source and both sink parts over both states. The saturation voltage, again the larger of ``vdss`` and Vgs − Vth, is read from replicas of the tail devices in the bench, biased at the gate and drain voltages of the extracted cell, because the devices of an extracted netlist are renumbered and cannot be probed by name. Ideal sources, the stand-in and the replicas belong to the bench and never to the cell.
 
 Results
 -------
@@ -107,47 +109,47 @@ The figures below are from ``signoff run signoff/lvds_tx.toml`` on the extracted
      - headroom, VOS 1.125 V
      - headroom, VOS 1.375 V
    * - tt
-     - 356.1
+     - 357.0
      - 1.251
-     - 1.292
-     - 0.897
-     - 654
-     - 540
-     - 766
+     - 1.290
+     - 0.896
+     - 642
+     - 530
+     - 753
    * - ss_hot
-     - 347.3
+     - 348.1
      - 1.251
-     - 0.820
-     - 0.785
-     - 491
+     - 0.818
+     - 0.784
+     - 490
      - 391
-     - 461
+     - 456
    * - ff_cold
-     - 364.4
+     - 366.0
      - 1.251
-     - 1.712
-     - 0.945
-     - 733
-     - 614
-     - 851
+     - 1.710
+     - 0.944
+     - 711
+     - 594
+     - 828
    * - sf
-     - 357.6
+     - 358.6
      - 1.252
-     - 1.333
-     - 0.890
-     - 646
-     - 533
-     - 757
+     - 1.331
+     - 0.889
+     - 633
+     - 521
+     - 743
    * - fs
-     - 354.7
+     - 355.5
      - 1.250
-     - 1.249
+     - 1.247
      - 0.903
-     - 662
-     - 548
-     - 775
+     - 651
+     - 538
+     - 763
 
-The project's rows are ``stage_vod`` (250 to 450 mV), ``stage_headroom`` and ``stage_headroom_vos_window`` (at least 150 mV each), all met at every corner. The least headroom is 391 mV, at ss_hot with VOS held at 1.125 V, where the fixed sink part limits. VOD lies between 1 % below and 4 % above the 350 mV of an ideal 3.5 mA, because the output of the tail source runs at another Vds than its diode reference (a larger one except at ss_hot, where it is smaller).
+The project's rows are ``stage_vod`` (250 to 450 mV), ``stage_headroom`` and ``stage_headroom_vos_window`` (at least 150 mV each), all met at every corner. The least headroom is 391 mV, at ss_hot with VOS held at 1.125 V, where the fixed sink part limits. VOD lies between 1 % below and 5 % above the 350 mV of an ideal 3.5 mA, because the output of the tail source runs at another Vds than its diode reference (a larger one except at ss_hot, where it is smaller).
 
 Verification
 ------------

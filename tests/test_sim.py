@@ -2,7 +2,7 @@ import pytest
 
 from glaprim import sim
 
-from blocks.lvds_tx.sizing import first
+from blocks.lvds_tx.sizing import first, hand_width, square_law
 
 
 def test_figures_in_order():
@@ -50,3 +50,27 @@ def test_first_with_nothing_in_reach():
         first([0.5, 0.7999], [4, 6], lambda h: h >= 0.8)
     with pytest.raises(ValueError):
         first([0.5], [4, 6], lambda h: h >= 0.8)
+
+
+def synthetic_point(current, k=50e-6, vth=0.6, w_over_l=50):
+    return current, vth + (2 * current / (k * w_over_l)) ** 0.5
+
+
+@pytest.mark.parametrize("currents", [(50e-6, 200e-6), (200e-6, 50e-6)])
+def test_square_law_fit_in_both_orders(currents):
+    k, vth = square_law([synthetic_point(i) for i in currents], 50)
+    assert k == pytest.approx(50e-6, rel=1e-6)
+    assert vth == pytest.approx(0.6, abs=1e-6)
+
+
+def test_square_law_refuses_bad_points():
+    with pytest.raises(ValueError):
+        square_law([synthetic_point(50e-6), synthetic_point(50e-6)], 50)
+    # more current at a lower gate voltage fits no saturated device
+    with pytest.raises(ValueError):
+        square_law([(50e-6, 0.9), (200e-6, 0.8)], 50)
+
+
+def test_hand_width():
+    # 3.5 mA at 0.3 V with k' = 70 uA/V2 and L = 0.45 um: W/L = 2 * 3.5e-3 / (70e-6 * 0.09) = 1111
+    assert hand_width(70e-6, 3.5e-3, 0.45, 0.3) == pytest.approx(500.0, rel=1e-3)

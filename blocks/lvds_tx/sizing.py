@@ -4,6 +4,8 @@ import math
 import sys
 from pathlib import Path
 
+import sympy
+
 from glaprim import sim
 
 TAIL = 3.5e-3
@@ -23,6 +25,44 @@ SWEEP_FINGERS = range(4, 41, 2)
 SWEEP_UNITS = range(2, 81, 2)
 
 DEVICE = {"p": "sg13_hv_pmos", "n": "sg13_hv_nmos"}
+FIT_CURRENTS = (50e-6, 200e-6)
+
+
+def fit_deck(corner):
+    """Diode-connected tail units at two currents, for a square-law fit."""
+    lines = [f"square-law points at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}"]
+    w = 2 * TAIL_FINGER
+    for k, current in enumerate(FIT_CURRENTS):
+        lines += [f"ip{k} p{k} 0 {current}", f"xp{k} p{k} p{k} vdd vdd {DEVICE['p']} w={w:g}u l={TAIL_L['p']}u ng=2",
+                  f"in{k} vdd n{k} {current}", f"xn{k} n{k} n{k} 0 0 {DEVICE['n']} w={w:g}u l={TAIL_L['n']}u ng=2"]
+    lines += [".control", "op"]
+    for k, _ in enumerate(FIT_CURRENTS):
+        lines += [f"let gp{k} = v(vdd) - v(p{k})", f'echo "vgs_p = $&gp{k}"',
+                  f"let gn{k} = v(n{k})", f'echo "vgs_n = $&gn{k}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def square_law(points, w_over_l):
+    """Transconductance factor and threshold from two (current, Vgs) points of a saturated device.
+
+    I = k / 2 * W / L * (Vgs - Vth)^2 at both points; the root with Vth under
+    both gate voltages is the physical one."""
+    (i1, v1), (i2, v2) = points
+    if i1 == i2 or v1 == v2:
+        raise ValueError("a square-law fit needs two different points")
+    k, vth = sympy.symbols("k vth", real=True)
+    equations = [sympy.Eq(k / 2 * w_over_l * (v - vth) ** 2, i) for i, v in points]
+    for solution in sympy.solve(equations, [k, vth], dict=True):
+        kv, tv = float(solution[k]), float(solution[vth])
+        if kv > 0 and tv < min(v1, v2):
+            return kv, tv
+    raise ValueError(f"no square law passes through {points}")
+
+
+def hand_width(k, current, length, overdrive):
+    """Width that carries current at the given overdrive by the square law (um)."""
+    return 2 * current * length / (k * overdrive ** 2)
 
 
 def switch_deck(corner, channel):
@@ -66,6 +106,7 @@ def tail_deck(corner, channel, current, drain_voltage):
     lines += [".control", "op"]
     for k, _ in enumerate(SWEEP_UNITS):
         lines += [f"let d{k} = @n.xo{k}.n{device}[vdss]", f'echo "vdsat = $&d{k}"',
+                  f"let t{k} = @n.xo{k}.n{device}[vgt]", f'echo "overdrive = $&t{k}"',
                   f"let c{k} = abs(i(vo{k}))", f'echo "current = $&c{k}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -95,18 +136,32 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
             "fingers": fingers, "headroom_v": round(headroom, 4),
             "sweep": {f: round(h, 4) for f, h in zip(SWEEP_FINGERS, sweep)}}
 
+    # square-law fit of the tail units, for the hand estimate
+    points = sim.run(fit_deck(corner), folder / "fit", ["vgs_p", "vgs_n"])
+    fits = {}
+    for channel in ("p", "n"):
+        w_over_l = 2 * TAIL_FINGER / TAIL_L[channel]
+        fits[channel] = square_law(list(zip(FIT_CURRENTS, points[f"vgs_{channel}"])), w_over_l)
+
     # tail parts from their saturation voltage at the headroom left
     parts = {
         "source": ("p", TAIL, result["switch_p"]["headroom_v"]),
         "sink_fixed": ("n", TAIL * FIXED_SHARE, result["switch_n"]["headroom_v"]),
     }
     for part, (channel, current, drain) in parts.items():
-        figures = sim.run(tail_deck(corner, channel, current, drain), folder / part, ["vdsat"])
-        units, vdsat = first(figures["vdsat"], SWEEP_UNITS, lambda v: v <= VDSAT_MAX)
+        figures = sim.run(tail_deck(corner, channel, current, drain), folder / part, ["vdsat", "overdrive"])
+        # the larger of the model's vdss and its Vgs - Vth counts as the saturation voltage
+        saturation = [max(d, t) for d, t in zip(figures["vdsat"], figures["overdrive"])]
+        units, vdsat = first(saturation, SWEEP_UNITS, lambda v: v <= VDSAT_MAX)
+        k, vth = fits[channel]
         result[part] = {
             "device": DEVICE[channel], "w": TAIL_FINGER, "l": TAIL_L[channel], "reference_units": 1,
             "output_units": units, "current_ma": round(current * 1e3, 4),
-            "reference_ua": round(current / units * 1e6, 3), "vdsat_v": round(vdsat, 4)}
+            "reference_ua": round(current / units * 1e6, 3), "vdsat_v": round(vdsat, 4),
+            "vdss_v": round(figures["vdsat"][SWEEP_UNITS.index(units)], 4),
+            "overdrive_v": round(figures["overdrive"][SWEEP_UNITS.index(units)], 4),
+            "square_law": {"k_ua_per_v2": round(k * 1e6, 3), "vth_v": round(vth, 4),
+                           "w_um_at_0v3": round(hand_width(k, current, TAIL_L[channel], VDSAT_MAX), 1)}}
 
     # the controlled part carries twice its share at the fixed part's density
     fixed = result["sink_fixed"]

@@ -20,7 +20,8 @@ bcontrol vdd ref_control i = {iref_control} * max(0, 1 + 100 * ((v(outp) + v(out
 rload outp outn 100
 xdut outp outn gp_outp gp_outn gn_outp gn_outn ref_source ref_fixed ref_control tail_p tail_n vdd 0 lvds_stage
 
-* replicas of the tail parts at the stage's own terminal voltages give their saturation voltage
+* replicas of the tail parts at the stage's own terminal voltages give their saturation voltage,
+* the larger of the model's vdss and Vgs - Vth
 esg rs_g 0 ref_source 0 1
 esd rs_d 0 tail_p 0 1
 xrs rs_d rs_g vdd vdd sg13_hv_pmos w={w_source} l={l_source} ng={ng_source}
@@ -43,9 +44,12 @@ foreach state 1 0
   echo "vod_mv = $&vod"
   echo "signed_vod_mv_state_$state = $&signed"
   echo "vos_v = $&vos"
-  let source = (v(vdd) - v(tail_p) - @n.xrs.nsg13_hv_pmos[vdss]) * 1000
-  let fixed = (v(tail_n) - @n.xrf.nsg13_hv_nmos[vdss]) * 1000
-  let control = (v(tail_n) - @n.xrc.nsg13_hv_nmos[vdss]) * 1000
+  let source_sat = max(@n.xrs.nsg13_hv_pmos[vdss], @n.xrs.nsg13_hv_pmos[vgt])
+  let fixed_sat = max(@n.xrf.nsg13_hv_nmos[vdss], @n.xrf.nsg13_hv_nmos[vgt])
+  let control_sat = max(@n.xrc.nsg13_hv_nmos[vdss], @n.xrc.nsg13_hv_nmos[vgt])
+  let source = (v(vdd) - v(tail_p) - source_sat) * 1000
+  let fixed = (v(tail_n) - fixed_sat) * 1000
+  let control = (v(tail_n) - control_sat) * 1000
   let source_vds = (v(vdd) - v(tail_p)) * 1000
   let sink_vds = v(tail_n) * 1000
   echo "source_vds_mv = $&source_vds"
