@@ -1,9 +1,9 @@
 from glaprim import kit, magic
 from glaprim.cell import ParameterError, Rect, snap
 from glaprim.primitives.guard_ring import draw_ring
+from glaprim.route import cut
 
 BAR = 0.30
-VIA = 0.20
 M2_PITCH = snap(BAR + kit.rule("Mn_b") + 0.03)
 
 
@@ -28,7 +28,7 @@ def drain_bar_room(w):
 
 def via(cell, x, y):
     """A Via1 with Metal1 and Metal2 pads that meet the enclosure rules."""
-    half = VIA / 2
+    half = cut() / 2
     pad = half + kit.rule("V1_c1")
     cell.paint("metal1", Rect(x - 0.13, y - pad, x + 0.13, y + pad))
     cell.paint("metal2", Rect(x - pad, y - half - 0.05, x + pad, y + half + 0.05))
