@@ -49,32 +49,32 @@ def port_on_metal(layout, top, port):
     return False
 
 
-def closed_rings(layout, top):
-    """Merged Activ polygons with a hole that holds every gate of the cell."""
+def ring_holes(layout, top):
+    """Each closed Activ ring of the cell with the region of its hole."""
     active = region(layout, top, *ACTIV).merged()
-    gates = region(layout, top, *GATPOLY) & region(layout, top, *ACTIV)
-    rings = []
     for polygon in active.each():
-        if polygon.holes() == 0:
-            continue
-        inside = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        hole = inside - db.Region(polygon)
-        if (gates - hole).is_empty():
-            rings.append(polygon)
-    return rings
+        if polygon.holes():
+            hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+            yield polygon, hull - db.Region(polygon)
+
+
+def gates(layout, top):
+    return region(layout, top, *GATPOLY) & region(layout, top, *ACTIV)
+
+
+def closed_rings(layout, top):
+    """Closed Activ rings whose hole holds every gate of the cell."""
+    inside = gates(layout, top)
+    return [polygon for polygon, hole in ring_holes(layout, top) if (inside - hole).is_empty()]
 
 
 def gates_outside_rings(layout, top):
-    """Gate area that no closed tap ring surrounds, and the number of such rings."""
-    active = region(layout, top, *ACTIV).merged()
-    gates = region(layout, top, *GATPOLY) & region(layout, top, *ACTIV)
+    """Gate area that no closed tap ring surrounds, and the number of rings around gates."""
+    inside = gates(layout, top)
     covered = db.Region()
     rings = 0
-    for polygon in active.each():
-        if polygon.holes() == 0:
-            continue
-        hole = db.Region(db.Polygon(list(polygon.each_point_hull()))) - db.Region(polygon)
-        if not (gates & hole).is_empty():
+    for _, hole in ring_holes(layout, top):
+        if not (inside & hole).is_empty():
             rings += 1
             covered += hole
-    return gates - covered, rings
+    return inside - covered, rings

@@ -1,13 +1,13 @@
+import json
 import re
 from pathlib import Path
 
 import pytest
 
 import layout
-from glaprim import magic, sim
+from glaprim import sim
 
-from blocks.lvds_tx import sizing
-from blocks.lvds_tx.build import bench_parameters
+from blocks.lvds_tx import build, sizing
 from blocks.lvds_tx.stage import PORTS, lvds_stage
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,14 +16,18 @@ TAIL_NETS = ["outp", "outn", "tail_p", "tail_n", "vdd", "vss"]
 
 @pytest.fixture(scope="module")
 def stage(tmp_path_factory):
+    """The block's own build into a folder of the test's, laid out as under the project root."""
     folder = tmp_path_factory.mktemp("stage")
-    parameters = sizing.size(folder / "sizing")
-    cell = lvds_stage(parameters)
-    gds = magic.write_gds(cell, folder / "gds" / "lvds_stage.gds", folder / "magic")
-    netlist = folder / "lvds_stage.spice"
-    netlist.write_text(cell.spice())
-    (folder / "lvds_stage.param").write_text(bench_parameters(parameters))
-    return parameters, cell, gds, netlist, folder
+    build.main(["--root", str(folder / "build")])
+    parameters = json.loads((folder / "build/sizing/lvds_tx.json").read_text())
+    return (parameters, lvds_stage(parameters), folder / "build/gds/lvds_stage.gds",
+            folder / "build/spice/lvds_stage.spice", folder)
+
+
+def run_stage(stage, corner, names, folder):
+    netlist, root = stage[3], stage[4]
+    deck = sim.bench(ROOT / "blocks/lvds_tx/benches/stage.sp", [netlist], sim.corners()[corner], root)
+    return sim.run(deck, folder, names)
 
 
 def test_sizing_meets_its_targets(stage):
@@ -76,11 +80,8 @@ def test_bbox_matches_gds(stage):
 
 def test_sizing_against_the_stage_schematic(stage, tmp_path):
     # the sweep's switch headroom and a second simulation of the whole stage at ss_hot
-    parameters, _, _, netlist, folder = stage
-    corner = sim.corners()["ss_hot"]
-    deck = sim.bench(ROOT / "blocks/lvds_tx/benches/stage.sp", [netlist], corner)
-    deck = deck.replace(str(ROOT / "build/sizing/lvds_stage.param"), str(folder / "lvds_stage.param"))
-    found = sim.run(deck, tmp_path / "run", ["source_vds_mv", "sink_vds_mv", "vod_mv"])
+    parameters = stage[0]
+    found = run_stage(stage, "ss_hot", ["source_vds_mv", "sink_vds_mv"], tmp_path / "run")
     for measured in found["source_vds_mv"]:
         assert measured / 1000 == pytest.approx(parameters["switch_p"]["headroom_v"], rel=0.05)
     for measured in found["sink_vds_mv"]:
@@ -89,10 +90,7 @@ def test_sizing_against_the_stage_schematic(stage, tmp_path):
 
 def test_vod_against_hand_calculation(stage, tmp_path):
     # 3.5 mA into 100 ohm is 350 mV; the output resistance of the tails moves it by a few per cent
-    _, _, _, netlist, folder = stage
-    deck = sim.bench(ROOT / "blocks/lvds_tx/benches/stage.sp", [netlist], sim.corners()["tt"])
-    deck = deck.replace(str(ROOT / "build/sizing/lvds_stage.param"), str(folder / "lvds_stage.param"))
-    found = sim.run(deck, tmp_path / "run", ["vod_mv", "signed_vod_mv_state_1", "signed_vod_mv_state_0"])
+    found = run_stage(stage, "tt", ["vod_mv", "signed_vod_mv_state_1", "signed_vod_mv_state_0"], tmp_path / "run")
     for vod in found["vod_mv"]:
         assert vod == pytest.approx(sizing.TAIL * 100 * 1000, rel=0.05)
     assert found["signed_vod_mv_state_1"][0] > 0 > found["signed_vod_mv_state_0"][0]

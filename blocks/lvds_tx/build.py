@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -27,10 +26,7 @@ def main(argv=None):
     root = Path(args.root)
 
     parameters = sizing.size(root / "sizing" / "lvds_tx")
-    out = root / "sizing" / "lvds_tx.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(parameters, indent=1) + "\n")
-
+    sizing.write(parameters, root / "sizing" / "lvds_tx.json")
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
     cell = lvds_stage(parameters)
     build(cell, root)

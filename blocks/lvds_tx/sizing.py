@@ -105,9 +105,8 @@ def tail_deck(corner, channel, current, drain_voltage):
                       f"xo{k} o{k} r{k} 0 0 {device} w={w_out:g}u {unit} ng={2 * units}"]
     lines += [".control", "op"]
     for k, _ in enumerate(SWEEP_UNITS):
-        lines += [f"let d{k} = @n.xo{k}.n{device}[vdss]", f'echo "vdsat = $&d{k}"',
-                  f"let t{k} = @n.xo{k}.n{device}[vgt]", f'echo "overdrive = $&t{k}"',
-                  f"let c{k} = abs(i(vo{k}))", f'echo "current = $&c{k}"']
+        lines += [f"let d{k} = @n.xo{k}.n{device}[vdss]", f'echo "vdss = $&d{k}"',
+                  f"let t{k} = @n.xo{k}.n{device}[vgt]", f'echo "overdrive = $&t{k}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -149,16 +148,16 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
         "sink_fixed": ("n", TAIL * FIXED_SHARE, result["switch_n"]["headroom_v"]),
     }
     for part, (channel, current, drain) in parts.items():
-        figures = sim.run(tail_deck(corner, channel, current, drain), folder / part, ["vdsat", "overdrive"])
+        figures = sim.run(tail_deck(corner, channel, current, drain), folder / part, ["vdss", "overdrive"])
         # the larger of the model's vdss and its Vgs - Vth counts as the saturation voltage
-        saturation = [max(d, t) for d, t in zip(figures["vdsat"], figures["overdrive"])]
+        saturation = [max(d, t) for d, t in zip(figures["vdss"], figures["overdrive"])]
         units, vdsat = first(saturation, SWEEP_UNITS, lambda v: v <= VDSAT_MAX)
         k, vth = fits[channel]
         result[part] = {
             "device": DEVICE[channel], "w": TAIL_FINGER, "l": TAIL_L[channel], "reference_units": 1,
             "output_units": units, "current_ma": round(current * 1e3, 4),
             "reference_ua": round(current / units * 1e6, 3), "vdsat_v": round(vdsat, 4),
-            "vdss_v": round(figures["vdsat"][SWEEP_UNITS.index(units)], 4),
+            "vdss_v": round(figures["vdss"][SWEEP_UNITS.index(units)], 4),
             "overdrive_v": round(figures["overdrive"][SWEEP_UNITS.index(units)], 4),
             "square_law": {"k_ua_per_v2": round(k * 1e6, 3), "vth_v": round(vth, 4),
                            "w_um_at_0v3": round(hand_width(k, current, TAIL_L[channel], VDSAT_MAX), 1)}}
@@ -174,11 +173,10 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
     return result
 
 
-def load(path="build/sizing/lvds_tx.json"):
+def write(result, path):
     path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing; run python3 -m blocks.lvds_tx.sizing")
-    return json.loads(path.read_text())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1) + "\n")
 
 
 def main(argv=None):
@@ -186,8 +184,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sizing/lvds_tx.json")
     args = parser.parse_args(argv)
     result = size()
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(json.dumps(result, indent=1) + "\n")
+    write(result, args.out)
     for part in ("switch_p", "switch_n", "source", "sink_fixed", "sink_control"):
         values = {k: v for k, v in result[part].items() if k != "sweep"}
         print(part, values)

@@ -6,8 +6,6 @@ from glaprim.primitives.mos_row import mos_row
 from glaprim.primitives.rows import ring_around
 from glaprim.route import via_row
 
-from blocks.lvds_tx import sizing
-
 TEMPLATE = "blocks/lvds_tx/lvds_stage.spice.j2"
 TAIL_WIRE = 2.0
 CLEARANCE = 0.6
@@ -48,19 +46,19 @@ def label(cell, name, layer, rect):
     cell.add_port(name, layer, rect)
 
 
-def lvds_stage(parameters=None):
-    """The H-bridge with its PMOS tail source and split NMOS tail sink."""
-    p = parameters or sizing.load()
-    source = mirror(p["source"]["device"], p["source"]["w"], p["source"]["l"],
-                    p["source"]["reference_units"], [p["source"]["output_units"]])
-    fixed = mirror(p["sink_fixed"]["device"], p["sink_fixed"]["w"], p["sink_fixed"]["l"],
-                   p["sink_fixed"]["reference_units"], [p["sink_fixed"]["output_units"]])
-    control = mirror(p["sink_control"]["device"], p["sink_control"]["w"], p["sink_control"]["l"],
-                     p["sink_control"]["reference_units"], [p["sink_control"]["output_units"]])
-    switch_p = mos_row(p["switch_p"]["device"], p["switch_p"]["w"], p["switch_p"]["l"],
-                       p["switch_p"]["fingers"], ring=False)
-    switch_n = mos_row(p["switch_n"]["device"], p["switch_n"]["w"], p["switch_n"]["l"],
-                       p["switch_n"]["fingers"], ring=False)
+def lvds_stage(parameters):
+    """The H-bridge with its PMOS tail source and split NMOS tail sink, from the sizing's parameters."""
+    def tail(part):
+        values = parameters[part]
+        return mirror(values["device"], values["w"], values["l"], values["reference_units"],
+                      [values["output_units"]])
+
+    def switch(part):
+        values = parameters[part]
+        return mos_row(values["device"], values["w"], values["l"], values["fingers"], ring=False)
+
+    source, fixed, control = tail("source"), tail("sink_fixed"), tail("sink_control")
+    switch_p, switch_n = switch("switch_p"), switch("switch_n")
 
     cell = Cell("lvds_stage", TEMPLATE, {
         "source": source.name, "fixed": fixed.name, "control": control.name,
@@ -141,11 +139,10 @@ def lvds_stage(parameters=None):
     vdd_bus = cell.paint("metal4", Rect(s_bar.x0, s_bar.center[1] - TAIL_WIRE / 2, s_bar.x1, s_bar.center[1] + TAIL_WIRE / 2))
     label(cell, "vdd", "metal4", vdd_bus)
     a_ring = a.port("B").rect
-    for x0, x1 in spans(s_bar.x0, s_bar.x1, []):
-        for k in range(int((x1 - x0) / 4.0) + 1):
-            x = x0 + 0.5 + k * 4.0
-            if x + 0.5 < x1:
-                cell.paint("metal1", Rect(x, a_ring.y1 - 0.05, x + 1.0, s_bar.y0 + 0.05))
+    x = s_bar.x0 + 0.5
+    while x + 1.0 <= s_bar.x1:
+        cell.paint("metal1", Rect(x, a_ring.y1 - 0.05, x + 1.0, s_bar.y0 + 0.05))
+        x += 4.0
 
     # tail_n bus between the switch ring and the sink parts
     tail_n_y = snap((c_ring.y0 - kit.rule("TGO_a") + d_top) / 2)
