@@ -95,7 +95,7 @@ The ``stage`` bench (``blocks/lvds_tx/benches/stage.sp``) drives the four gates 
 Results
 -------
 
-The figures below are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit d0e209d, on the extracted netlist with wire resistance and capacitance (``parasitics = "rc"``). VOD and the headroom are the signed-off figures, and the other columns are printed by the same bench runs. Both states gave the same VOD to within 0.1 mV at every corner.
+The figures below are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit ac6e573, on the extracted netlist with wire resistance and capacitance (``parasitics = "rc"``). VOD and the headroom are the signed-off figures, and the other columns are printed by the same bench runs. Both states gave the same VOD to within 0.1 mV at every corner.
 
 .. list-table::
    :header-rows: 1
