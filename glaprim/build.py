@@ -19,7 +19,7 @@ def main(argv=None):
     parser.add_argument("--root", default="build")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
     args = parser.parse_args(argv)
-    cells = catalog.cells()
+    cells = catalog.cells(args.root)
     if args.list:
         print("\n".join(c.name for c in cells))
         return 0

@@ -1,10 +1,43 @@
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from glaprim import matching
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror
 from glaprim.primitives.mos_row import mos_row
 
+# the mirror benches' reference current and the mismatch rows' limit in signoff/primitives.toml
+MIRROR_CURRENT = 20e-6
+MIRROR_MATCH_PCT = 2.0
 
-def primitives():
-    """Every primitive at the two sizes that sign-off and the tests build."""
+MIRRORS = [
+    ("sg13_hv_nmos", 2.0, 1.0, 1, [4]),
+    ("sg13_hv_pmos", 2.0, 0.8, 2, [3, 1]),
+]
+MATCHED = ("sg13_hv_nmos", 1, [4])
+MATCHED_NAME = "mirror_hv_nmos_matched_r1_o4"
+
+
+def mirror_estimates(root):
+    """Pelgrom estimates of the library's mirrors, and the unit size of the one sized for matching."""
+    folder = Path(root) / "sizing" / "mirrors"
+    estimates = {}
+    for device, w, l, reference, outputs in MIRRORS:
+        name = mirror(device, w, l, reference, outputs).name
+        estimates[name] = matching.estimate(device, w, l, reference, outputs, MIRROR_CURRENT, folder / name)
+    device, reference, outputs = MATCHED
+    estimates[MATCHED_NAME] = matching.size_mirror(device, MIRROR_CURRENT, reference, outputs,
+                                                   MIRROR_MATCH_PCT, folder / MATCHED_NAME)
+    folder.mkdir(parents=True, exist_ok=True)
+    record = {name: {**asdict(e), "gate_area_um2": e.gate_area} for name, e in estimates.items()}
+    (Path(root) / "sizing" / "mirrors.json").write_text(json.dumps(record, indent=2) + "\n")
+    return estimates
+
+
+def primitives(root):
+    """Every primitive at the two sizes that sign-off and the tests build, and the matched mirror."""
+    matched = mirror_estimates(root)[MATCHED_NAME]
     return [
         mos_row("sg13_hv_nmos", 2.0, 0.45, 4),
         mos_row("sg13_hv_pmos", 2.0, 0.4, 3),
@@ -12,10 +45,11 @@ def primitives():
         mos_row("sg13_lv_pmos", 1.0, 0.13, 4),
         guard_ring(5.0, 4.0, "p", around=mos_row("sg13_hv_nmos", 1.0, 0.45, 1, ring=False)),
         guard_ring(7.0, 6.0, "n", around=mos_row("sg13_hv_pmos", 2.0, 0.4, 2, ring=False)),
-        mirror("sg13_hv_nmos", 2.0, 1.0, 1, [4]),
-        mirror("sg13_hv_pmos", 2.0, 0.8, 2, [3, 1]),
+        *[mirror(*size) for size in MIRRORS],
+        mirror(matched.device, matched.w, matched.l, matched.reference_units, matched.output_units,
+               name=MATCHED_NAME),
     ]
 
 
-def cells():
-    return primitives()
+def cells(root):
+    return primitives(root)

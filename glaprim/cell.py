@@ -68,10 +68,6 @@ class Rect:
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0),
                     max(self.x1, other.x1), max(self.y1, other.y1))
 
-    def contains(self, other):
-        return (self.x0 <= other.x0 and self.y0 <= other.y0
-                and self.x1 >= other.x1 and self.y1 >= other.y1)
-
     def tcl(self):
         return f"box {self.x0:g}um {self.y0:g}um {self.x1:g}um {self.y1:g}um"
 
@@ -126,17 +122,6 @@ class Cell:
         self.shapes.append((layer, rect))
         self.lines.append(f"{rect.tcl()}\npaint {layer}")
         return rect
-
-    def wire(self, layer, x0, y0, x1, y1, width):
-        """A straight wire of the given width between two points on one axis."""
-        half = width / 2
-        if abs(y1 - y0) < 1e-9:
-            rect = Rect(min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-        elif abs(x1 - x0) < 1e-9:
-            rect = Rect(x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-        else:
-            raise ValueError("a wire runs along one axis")
-        return self.paint(layer, rect)
 
     def place(self, cell, name, dx, dy):
         instance = Instance(name, cell, snap(dx), snap(dy))

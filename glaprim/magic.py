@@ -17,14 +17,17 @@ MAG_UNIT = 0.005
 CACHE = Path(os.environ.get("GLAPRIM_CACHE", "build/cache/devices"))
 
 
-def run(script_text, workdir, timeout=600):
-    """Run a Tcl script in batch Magic with the kit's magicrc and return its output."""
+def run(script_text, workdir):
+    """Run a Tcl script in batch Magic with the kit's magicrc and return its output.
+
+    Magic has no step count to bound a run by, so a hang is left for the
+    caller's own limit (CI's job time) to end."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / "run.tcl"
     script.write_text(script_text)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
-    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / "magic.log").write_text(log)
     if result.returncode != 0:

@@ -11,6 +11,12 @@ from glaprim import kit, netlist
 LIMITS = Path("signoff/lvds_tx.limits.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
+# ngspice's own counts bound a run, never the wall clock, so a slow machine
+# gives the same result; the values are ngspice's defaults, stated once here
+ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10}
+STOPPED = re.compile(r"iteration limit|DC solution failed|stepping failed|Transient op failed"
+                     r"|Timestep too small", re.I)
+
 
 @dataclass
 class Corner:
@@ -39,7 +45,7 @@ def corners(limits=LIMITS):
 
 def header(corner):
     """Model loads, temperature and supply parameters of one corner."""
-    return netlist.render("sim_header.spice.j2", corner=corner)
+    return netlist.render("sim_header.spice.j2", corner=corner, limits=ITERATION_LIMITS)
 
 
 def bench(deck_path, netlists, corner, root="."):
@@ -52,12 +58,13 @@ def bench(deck_path, netlists, corner, root="."):
     return f"{lines[0]}\n{header(corner)}\n{cells}\n{body}\n"
 
 
-def run(deck, folder, names=(), timeout=600):
+def run(deck, folder, names=()):
     """Run one deck in batch ngspice, one thread, in a folder of its own.
 
     Returns the figures printed as 'name = value', each name with the list of
     its values in order. A run that fails, prints an error or a value that is
-    no number raises."""
+    no number raises. There is no time-out: a run ends by ngspice's iteration
+    counts, and a hang is left for CI's own job limit."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -67,9 +74,14 @@ def run(deck, folder, names=(), timeout=600):
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout, env=environment)
+                            text=True, env=environment)
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log)
+    for line in log.splitlines():
+        if STOPPED.search(line):
+            limits = ", ".join(f"{k}={v}" for k, v in ITERATION_LIMITS.items())
+            raise RuntimeError(f"ngspice stopped at its iteration limits ({limits}) in {folder}: "
+                               f"'{line.strip()}'")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed ({result.returncode}) in {folder}")
     for line in log.splitlines():

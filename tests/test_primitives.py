@@ -1,9 +1,10 @@
+import json
 import re
 
 import pytest
 
 import layout
-from glaprim import kit
+from glaprim import catalog, kit
 from glaprim.cell import ParameterError
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror, spread
@@ -120,7 +121,7 @@ def test_length_under_minimum(device):
 
 
 def test_unknown_device():
-    for make in (lambda: mos_row("sg13_hv_nfet", 1.0, 0.45, 2), lambda: mirror("nokit_nmos", 2.0, 1.0, 1, [2])):
+    for make in (lambda: mos_row("nokit_hv_nmos", 1.0, 0.45, 2), lambda: mirror("nokit_nmos", 2.0, 1.0, 1, [2])):
         with pytest.raises(ParameterError) as error:
             make()
         assert error.value.parameter == "device"
@@ -182,3 +183,15 @@ def test_bad_ring_kind():
     with pytest.raises(ParameterError) as error:
         guard_ring(4.0, 3.0, "x")
     assert error.value.parameter == "kind"
+
+
+def test_matched_mirror(built, tmp_path):
+    cells = {c.name: c for c in catalog.primitives(tmp_path / "build")}
+    cell = cells[catalog.MATCHED_NAME]
+    top_layout, top, netlist = check_views(cell, built)
+    assert len(layout.closed_rings(top_layout, top)) == 1
+    record = json.loads((tmp_path / "build/sizing/mirrors.json").read_text())[catalog.MATCHED_NAME]
+    w, l = record["w"], record["l"]
+    assert f"XR R R S B sg13_hv_nmos w={2 * w:.4g}u l={l}u ng=2" in netlist
+    assert f"XO1 O1 R S B sg13_hv_nmos w={8 * w:.4g}u l={l}u ng=8" in netlist
+    assert 3 * record["sigma_pct"][0] <= 0.75 * catalog.MIRROR_MATCH_PCT

@@ -74,3 +74,21 @@ def test_square_law_refuses_bad_points():
 def test_hand_width():
     # 3.5 mA at 0.3 V with k' = 70 uA/V2 and L = 0.45 um: W/L = 2 * 3.5e-3 / (70e-6 * 0.09) = 1111
     assert hand_width(70e-6, 3.5e-3, 0.45, 0.3) == pytest.approx(500.0, rel=1e-3)
+
+
+def test_run_stopped_by_iteration_limit(tmp_path):
+    # v = -(1 + v^2) has no real root, so every convergence aid runs out of steps
+    deck = "\n".join([
+        "no operating point", sim.header(sim.corners()["tt"]),
+        "b1 0 x i = 1 + v(x) * v(x)", "r1 x 0 1",
+        ".control", "op", 'echo "vx = 0"', ".endc", ".end", ""])
+    with pytest.raises(RuntimeError, match="iteration limits"):
+        sim.run(deck, tmp_path / "run", ["vx"])
+
+
+def test_run_within_iteration_limits(tmp_path):
+    deck = "\n".join([
+        "divider", sim.header(sim.corners()["tt"]),
+        "v1 a 0 2", "r1 a x 1k", "r2 x 0 1k",
+        ".control", "op", "let half = v(x)", 'echo "vx = $&half"', ".endc", ".end", ""])
+    assert sim.run(deck, tmp_path / "run", ["vx"]) == {"vx": [1.0]}

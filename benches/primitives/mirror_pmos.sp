@@ -13,5 +13,8 @@ let first = (i(eout1) / 20e-6 / 1.5 - 1) * 100
 let second = (i(eout2) / 20e-6 / 0.5 - 1) * 100
 echo "ratio_error_pct = $&first"
 echo "ratio_error_pct = $&second"
+* each output again under a name of its own, for the mismatch rows
+echo "o1_error_pct = $&first"
+echo "o2_error_pct = $&second"
 .endc
 .end
