@@ -89,7 +89,7 @@ Results
 
 Three mirrors are signed off in ``signoff/primitives.toml``, each with a ratio row at every corner and a mismatch row at tt. The benches feed 20 µA into ``R`` and hold each output drain at the reference drain voltage, so channel-length modulation adds no error. Every ratio row is met with an error under 1e-9 % at tt, ss_hot and ff_cold. The mismatch rows hold the ratio error within ±2 % for the mean plus and minus three sigma of 40 fixed-seed samples, a limit set before the first run.
 
-The simulated figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists, run by ``.ci/run`` on a clean clone at commit 0000000. Sigma and mean are taken from the reported mean ± 3 sigma.
+The simulated figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists, run by ``.ci/run`` on a clean clone at commit acfe19a. Sigma and mean are taken from the reported mean ± 3 sigma.
 
 .. list-table::
    :header-rows: 1
