@@ -14,8 +14,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 # ngspice's own counts bound a run, never the wall clock, so a slow machine
 # gives the same result; the values are ngspice's defaults, stated once here
 ITERATION_LIMITS = {"itl1": 100, "itl2": 50, "itl4": 10}
-STOPPED = re.compile(r"iteration limit|DC solution failed|stepping failed|Transient op failed"
-                     r"|Timestep too small", re.I)
+# a failed gmin or source stepping is only a warning while a later aid may still converge
+STOPPED = re.compile(r"iteration limit|DC solution failed|Transient op failed|Timestep too small"
+                     r"|simulation\(s\) aborted", re.I)
 
 
 @dataclass
@@ -77,17 +78,24 @@ def run(deck, folder, names=()):
                             text=True, env=environment)
     log = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(log)
-    for line in log.splitlines():
-        if STOPPED.search(line):
-            limits = ", ".join(f"{k}={v}" for k, v in ITERATION_LIMITS.items())
-            raise RuntimeError(f"ngspice stopped at its iteration limits ({limits}) in {folder}: "
-                               f"'{line.strip()}'")
+    stop = stopped(log)
+    if stop:
+        limits = ", ".join(f"{k}={v}" for k, v in ITERATION_LIMITS.items())
+        raise RuntimeError(f"ngspice stopped at its iteration limits ({limits}) in {folder}: '{stop}'")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed ({result.returncode}) in {folder}")
     for line in log.splitlines():
         if re.search(r"^\s*Error|error:|singular matrix|Timestep too small", line, re.I):
             raise RuntimeError(f"ngspice reported '{line.strip()}' in {folder}")
     return figures(log, names)
+
+
+def stopped(log):
+    """The first line of an ngspice log that says a count ended the run, or None."""
+    for line in log.splitlines():
+        if STOPPED.search(line):
+            return line.strip()
+    return None
 
 
 def figures(text, names=()):

@@ -92,3 +92,10 @@ def test_run_within_iteration_limits(tmp_path):
         "v1 a 0 2", "r1 a x 1k", "r2 x 0 1k",
         ".control", "op", "let half = v(x)", 'echo "vx = $&half"', ".endc", ".end", ""])
     assert sim.run(deck, tmp_path / "run", ["vx"]) == {"vx": [1.0]}
+
+
+
+def test_stepping_warning_is_no_stop():
+    assert sim.stopped("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nvx = 1\n") is None
+    assert sim.stopped("Warning: source stepping failed\nDC solution failed -\n") == "DC solution failed -"
+    assert sim.stopped("doAnalyses: TRAN:  Timestep too small; trouble with node x\n").startswith("doAnalyses")
