@@ -116,6 +116,7 @@ class Cell:
     devices: list = field(default_factory=list)
     lines: list = field(default_factory=list)
     port_order: list = field(default_factory=list)
+    gds_shapes: list = field(default_factory=list)
 
     # drawing
     def paint(self, layer, rect):
@@ -141,6 +142,11 @@ class Cell:
             f"box 0 0 0 0\nmagic::gencell sg13g2::{device.kind} {name} {device.parameter_text()}\n"
             f"select cell {name}\nmove to {placed.bbox.x0:g}um {placed.bbox.y0:g}um\nselect clear")
         return placed
+
+    def add_gds_shape(self, layer, datatype, rect):
+        """Record a rectangle that Magic does not write, for glaprim.gds to add to this cell's GDS."""
+        self.gds_shapes.append((layer, datatype, rect))
+        return rect
 
     def add_port(self, name, layer, rect):
         port = Port(name, layer, rect)
@@ -169,6 +175,9 @@ class Cell:
         for layer, rect in self.shapes:
             margin = implant_margin(layer) if implants else 0.0
             box = rect.grown(margin).union(box)
+        if implants:
+            for _, _, rect in self.gds_shapes:
+                box = rect.union(box)
         for device in self.devices:
             box = device.bbox.union(box)
         for instance in self.instances:

@@ -8,7 +8,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from glaprim import kit
+from glaprim import gds, kit
 from glaprim.cell import Rect
 
 # a .mag unit is 0.01 um, divided by the file's magscale
@@ -141,7 +141,7 @@ def mos(kind, w, l, nf, top_contacts=True):
 
 
 def write_gds(cell, gds_path, workdir):
-    """Write a cell and everything below it to GDS through batch Magic."""
+    """Write a cell and everything below it to GDS through batch Magic, then add the shapes Magic leaves out."""
     gds_path = Path(gds_path).resolve()
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     # a .mag left from an earlier build would be loaded and drawn over
@@ -151,4 +151,5 @@ def write_gds(cell, gds_path, workdir):
     run(cell.magic_tcl(str(gds_path)), workdir)
     if not gds_path.exists():
         raise RuntimeError(f"magic wrote no {gds_path}")
+    gds.add_shapes(gds_path, cell.subcells() + [cell])
     return gds_path
