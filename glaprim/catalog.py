@@ -6,6 +6,7 @@ from glaprim import matching
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror
 from glaprim.primitives.mos_row import mos_row
+from glaprim.primitives.resistor_string import resistor_string
 
 # the mirror benches' reference current and the mismatch rows' limit in signoff/primitives.toml
 MIRROR_CURRENT = 20e-6
@@ -17,6 +18,12 @@ MIRRORS = [
 ]
 MATCHED = ("sg13_hv_nmos", 1, [4])
 MATCHED_NAME = "mirror_hv_nmos_matched_r1_o4"
+
+# a 10 kOhm rppd sense resistor and an rhigh string of the bias cell's kind
+RESISTOR_STRINGS = [
+    (1.0, 9.5, 4, "rppd"),
+    (0.5, 20.0, 6, "rhigh"),
+]
 
 
 def mirror_estimates(root):
@@ -48,6 +55,7 @@ def primitives(root):
         *[mirror(*size) for size in MIRRORS],
         mirror(matched.device, matched.w, matched.l, matched.reference_units, matched.output_units,
                name=MATCHED_NAME),
+        *[resistor_string(*size) for size in RESISTOR_STRINGS],
     ]
 
 

@@ -1,9 +1,13 @@
 import functools
 import json
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+
+# unit suffixes of the tech JSON, in um
+UNITS = {"n": 1e-3, "u": 1.0, "m": 1e3}
 
 MOS_DEVICES = {
     "sg13_hv_nmos": {"channel": "n", "thick": True},
@@ -44,7 +48,11 @@ def rule(name):
         raise KeyError(f"the kit's tech JSON has no rule {name}")
     value = params[name]
     if isinstance(value, str):
-        raise ValueError(f"rule {name} has no number in the kit's tech JSON ({value!r})")
+        # device limits are written with a unit ('0.96u')
+        match = re.fullmatch(r"([0-9.]+)([unm])", value)
+        if not match:
+            raise ValueError(f"rule {name} has no number in the kit's tech JSON ({value!r})")
+        return float(match.group(1)) * UNITS[match.group(2)]
     return float(value)
 
 
