@@ -7,7 +7,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 # unit suffixes of the tech JSON, in um
-UNITS = {"n": 1e-3, "u": 1.0, "m": 1e3}
+UNITS = {"": 1.0, "n": 1e-3, "u": 1.0, "m": 1e3}
 
 MOS_DEVICES = {
     "sg13_hv_nmos": {"channel": "n", "thick": True},
@@ -42,14 +42,14 @@ def _tech_params():
 
 
 def rule(name):
-    """A design rule of the kit in um (or um2), read from its tech JSON."""
+    """A design rule or device figure of the kit, read from its tech JSON; lengths are in um."""
     params = _tech_params()
     if name not in params:
         raise KeyError(f"the kit's tech JSON has no rule {name}")
     value = params[name]
     if isinstance(value, str):
-        # device limits are written with a unit ('0.96u')
-        match = re.fullmatch(r"([0-9.]+)([unm])", value)
+        # device tables write numbers as text, lengths with a unit ('0.96u')
+        match = re.fullmatch(r"(-?[0-9.]+(?:e-?[0-9]+)?)([unm]?)", value)
         if not match:
             raise ValueError(f"rule {name} has no number in the kit's tech JSON ({value!r})")
         return float(match.group(1)) * UNITS[match.group(2)]
