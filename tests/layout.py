@@ -4,6 +4,8 @@ import klayout.db as db
 METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+PSD = (14, 0)
+POLYRES = (128, 0)
 
 
 def read(gds):

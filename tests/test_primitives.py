@@ -1,14 +1,17 @@
 import json
 import re
+from pathlib import Path
 
 import pytest
 
 import layout
-from glaprim import catalog, kit
+from glaprim import catalog, kit, sim
 from glaprim.cell import ParameterError
+from glaprim.primitives import resistor_string as strings
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror, spread
 from glaprim.primitives.mos_row import mos_row
+from glaprim.primitives.resistor_string import resistor_string
 
 ROWS = [
     ("sg13_hv_nmos", 2.0, 0.45, 4),
@@ -195,3 +198,99 @@ def test_matched_mirror(built, tmp_path):
     assert f"XR R R S B sg13_hv_nmos w={2 * w:.4g}u l={l}u ng=2" in netlist
     assert f"XO1 O1 R S B sg13_hv_nmos w={8 * w:.4g}u l={l}u ng=8" in netlist
     assert 3 * record["sigma_pct"][0] <= 0.75 * catalog.MIRROR_MATCH_PCT
+
+
+@pytest.mark.parametrize("width, length, count, resistor", catalog.RESISTOR_STRINGS)
+def test_resistor_string(width, length, count, resistor, built):
+    cell = resistor_string(width, length, count, resistor)
+    top_layout, top, netlist = check_views(cell, built)
+    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert project_instances_with_m(netlist) == []
+    for k in range(1, count + 1):
+        assert f"XR{k} T{k - 1} T{k} B {resistor} w={width:g}u l={length:g}u\n" in netlist
+    assert netlist.count(f"B B B {resistor} w={width:g}u l={length:g}u") == 2
+    assert len(re.findall(r"^X", netlist, re.M)) == count + 2
+
+    # block layers over every resistor, nSD equal to pSD over rhigh
+    limits = strings.RESISTORS[resistor]
+    bodies = layout.region(top_layout, top, *layout.POLYRES)
+    resistors = layout.region(top_layout, top, *layout.GATPOLY).interacting(bodies) + bodies
+    assert bodies.count() == count + 2
+    rim = kit.rule(limits["extblock"])
+    extblock = layout.region(top_layout, top, *strings.EXTBLOCK)
+    assert (resistors.sized(round(rim / top_layout.dbu)) - extblock).is_empty()
+    nsd = layout.region(top_layout, top, *strings.NSD)
+    if limits["nsd"]:
+        psd = layout.region(top_layout, top, *layout.PSD).merged().interacting(bodies)
+        assert (psd ^ nsd).is_empty()
+        assert (resistors.sized(round(kit.rule(limits["nsd"]) / top_layout.dbu)) - nsd).is_empty()
+    else:
+        assert nsd.is_empty()
+
+
+def hand_resistance(resistor, width, length, count):
+    """The kit model's resistance at its nominal temperature.
+
+    The model widens the body by the kit's width offset twice, once in the
+    subcircuit and once in the model card, and adds an end resistance of
+    rzspec / w at each contact."""
+    prefix = {"rppd": "rppdG2", "rhigh": "rhighG2"}[resistor]
+    sheet = kit.rule(f"{prefix}_rspec")
+    effective = width + 2 * kit.rule(f"{prefix}_lwd")
+    ends = 2 * kit.rule(f"{resistor}_rzspec") / (width * 1e-6)
+    return count * (sheet * length / effective + ends)
+
+
+@pytest.mark.parametrize("width, length, count, resistor", catalog.RESISTOR_STRINGS)
+def test_resistance_by_hand(width, length, count, resistor, tmp_path):
+    cell = resistor_string(width, length, count, resistor)
+    netlist = tmp_path / f"{cell.name}.spice"
+    netlist.write_text(cell.spice())
+    corner = sim.corners(Path("signoff/primitives.limits.toml"))["tt"]
+    deck = sim.bench(Path(f"benches/primitives/rstring_{resistor}.sp"), [netlist], corner)
+    simulated = sim.run(deck, tmp_path / "run", ["resistance_kohm"])["resistance_kohm"][0] * 1e3
+    assert simulated == pytest.approx(hand_resistance(resistor, width, length, count), rel=0.05)
+
+
+@pytest.fixture
+def no_magic(monkeypatch):
+    """Fail a test that reaches Magic, so a parameter error is known to come before any Tcl."""
+    def refuse(*args, **kwargs):
+        raise AssertionError("magic was called")
+    monkeypatch.setattr(strings.magic, "generate", refuse)
+
+
+@pytest.mark.parametrize("resistor", sorted(strings.RESISTORS))
+@pytest.mark.parametrize("parameter", ["width", "length"])
+def test_string_size_under_minimum(resistor, parameter, no_magic):
+    minimum = kit.rule(strings.RESISTORS[resistor][parameter])
+    sizes = {"width": 1.0, "length": 10.0, parameter: minimum - 0.005}
+    with pytest.raises(ParameterError) as error:
+        resistor_string(sizes["width"], sizes["length"], 2, resistor)
+    assert error.value.parameter == parameter
+
+
+@pytest.mark.parametrize("resistor", sorted(strings.RESISTORS))
+def test_string_at_minimum_size(resistor):
+    limits = strings.RESISTORS[resistor]
+    cell = resistor_string(kit.rule(limits["width"]), kit.rule(limits["length"]), 1, resistor)
+    assert [p.name for p in cell.ports] == ["T0", "T1", "B"]
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5])
+def test_bad_segment_count(count, no_magic):
+    with pytest.raises(ParameterError) as error:
+        resistor_string(1.0, 10.0, count)
+    assert error.value.parameter == "count"
+
+
+def test_unknown_resistor(no_magic):
+    with pytest.raises(ParameterError) as error:
+        resistor_string(1.0, 10.0, 2, "nokit_res")
+    assert error.value.parameter == "resistor"
+
+
+def test_string_off_grid(no_magic):
+    with pytest.raises(ParameterError) as error:
+        resistor_string(1.002, 10.0, 2)
+    assert error.value.parameter == "width"
