@@ -8,11 +8,11 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from glaprim import kit
+from glaprim import gds, kit
 from glaprim.cell import Rect
 
-# magic writes .mag coordinates at magscale 1 2 of a 0.01 um lambda
-MAG_UNIT = 0.005
+# a .mag unit is 0.01 um, divided by the file's magscale
+MAG_UNIT = 0.01
 
 CACHE = Path(os.environ.get("GLAPRIM_CACHE", "build/cache/devices"))
 
@@ -43,7 +43,13 @@ def parse_mag(text):
     layers = {}
     labels = []
     current = None
+    unit = MAG_UNIT
     for line in text.splitlines():
+        # magic leaves magscale out when every coordinate is on the 0.01 um grid
+        scale = re.match(r"magscale (\d+) (\d+)", line)
+        if scale:
+            unit = MAG_UNIT * int(scale.group(1)) / int(scale.group(2))
+            continue
         header = re.match(r"<< (\S+) >>", line)
         if header:
             current = header.group(1)
@@ -52,10 +58,10 @@ def parse_mag(text):
         if not fields:
             continue
         if fields[0] == "rect" and current not in (None, "checkpaint"):
-            x0, y0, x1, y1 = (int(v) * MAG_UNIT for v in fields[1:5])
+            x0, y0, x1, y1 = (int(v) * unit for v in fields[1:5])
             layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
         elif fields[0] == "rlabel":
-            x0, y0 = int(fields[2]) * MAG_UNIT, int(fields[3]) * MAG_UNIT
+            x0, y0 = int(fields[2]) * unit, int(fields[3]) * unit
             labels.append((fields[-1], fields[1], x0, y0))
     return layers, labels
 
@@ -135,7 +141,7 @@ def mos(kind, w, l, nf, top_contacts=True):
 
 
 def write_gds(cell, gds_path, workdir):
-    """Write a cell and everything below it to GDS through batch Magic."""
+    """Write a cell and everything below it to GDS through batch Magic, then add the shapes Magic leaves out."""
     gds_path = Path(gds_path).resolve()
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     # a .mag left from an earlier build would be loaded and drawn over
@@ -145,4 +151,5 @@ def write_gds(cell, gds_path, workdir):
     run(cell.magic_tcl(str(gds_path)), workdir)
     if not gds_path.exists():
         raise RuntimeError(f"magic wrote no {gds_path}")
+    gds.add_shapes(gds_path, cell.subcells() + [cell])
     return gds_path
