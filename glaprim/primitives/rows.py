@@ -42,7 +42,8 @@ class FingerRow:
     the net of each finger. A finger whose gate net equals the source net is a
     dummy; its gate is tied to the outer strip beside it. Source strips run down
     on Metal1 to a source bar, every other net runs on its own Metal2 bar over
-    the diffusion."""
+    the diffusion. One gate net is strapped on Metal1 over the gate contacts,
+    and several get Metal2 bars above the row."""
 
     def __init__(self, cell, device, w, l, strips, gates, source, name, cx=0.0, cy=0.0, bar_order=None):
         if len(strips) != len(gates) + 1:
@@ -72,13 +73,18 @@ class FingerRow:
 
         # gate bar over the active gate contacts
         active = [i for i, g in enumerate(gates) if g != source]
-        gate_nets = {gates[i] for i in active}
-        if len(gate_nets) != 1:
-            raise ValueError("a row has exactly one gate net")
-        self.gate_net = gate_nets.pop()
-        first, last = self.patches[active[0]], self.patches[active[-1]]
-        self.gate_bar = Rect(first.x0 - 0.05, first.y0, last.x1 + 0.05, first.y0 + BAR)
-        cell.paint("metal1", self.gate_bar)
+        gate_nets = list(dict.fromkeys(gates[i] for i in active))
+        self.gate_bars = {}
+        if len(gate_nets) == 1:
+            self.gate_net = gate_nets[0]
+            first, last = self.patches[active[0]], self.patches[active[-1]]
+            self.gate_bar = Rect(first.x0 - 0.05, first.y0, last.x1 + 0.05, first.y0 + BAR)
+            cell.paint("metal1", self.gate_bar)
+            self.gate_bars[self.gate_net] = self.gate_bar
+        else:
+            self.gate_net = None
+            self.gate_bar = None
+            self.gate_bars = self.gate_columns(gate_nets)
 
         # dummy gates to the outer strip beside them
         for i, g in enumerate(gates):
@@ -111,10 +117,28 @@ class FingerRow:
                 if strip_net == net:
                     via(cell, rect.center[0], bar.center[1])
 
+    def gate_columns(self, nets):
+        """Metal2 gate bars above the row, the first net lowest, one Metal1 column up from each finger.
+
+        The lowest bar keeps Metal2 spacing to the top drain bar, and a column
+        of a higher net passes under the lower bars on Metal1."""
+        lowest = self.strip_rects[0].y1 - 0.05 - BAR / 2 + M2_PITCH
+        bars = {}
+        for k, net in enumerate(nets):
+            y = snap(lowest + k * M2_PITCH)
+            fingers = [self.patches[i] for i, g in enumerate(self.gates) if g == net]
+            for patch in fingers:
+                x = patch.center[0]
+                self.cell.paint("metal1", Rect(x - 0.13, patch.y0, x + 0.13, y))
+                via(self.cell, x, y)
+            bars[net] = Rect(fingers[0].center[0] - 0.15, y - BAR / 2, fingers[-1].center[0] + 0.15, y + BAR / 2)
+            self.cell.paint("metal2", bars[net])
+        return bars
+
     @property
     def bbox(self):
-        box = self.placed.bbox.union(self.source_bar).union(self.gate_bar)
-        for bar in self.bars.values():
+        box = self.placed.bbox.union(self.source_bar)
+        for bar in [*self.bars.values(), *self.gate_bars.values()]:
             box = box.union(bar)
         return box
 
