@@ -3,6 +3,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from glaprim import matching
+from glaprim.primitives.diffpair import diffpair
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror
 from glaprim.primitives.mos_row import mos_row
@@ -14,6 +15,10 @@ MIRROR_MATCH_PCT = 2.0
 MIRRORS = [
     ("sg13_hv_nmos", 2.0, 1.0, 1, [4]),
     ("sg13_hv_pmos", 2.0, 0.8, 2, [3, 1]),
+]
+DIFFPAIRS = [
+    ("sg13_hv_nmos", 2.0, 1.0, 2),
+    ("sg13_hv_pmos", 2.0, 0.8, 4),
 ]
 MATCHED = ("sg13_hv_nmos", 1, [4])
 MATCHED_NAME = "mirror_hv_nmos_matched_r1_o4"
@@ -48,6 +53,7 @@ def primitives(root):
         *[mirror(*size) for size in MIRRORS],
         mirror(matched.device, matched.w, matched.l, matched.reference_units, matched.output_units,
                name=MATCHED_NAME),
+        *[diffpair(*size) for size in DIFFPAIRS],
     ]
 
 
