@@ -67,6 +67,32 @@ def ratio_sigma_pct(parameters, w, l, reference_fingers, output_fingers, gm_over
     return 100 * math.sqrt(variance * (1 / reference_fingers + 1 / output_fingers))
 
 
+def offset_sigma_mv(parameters, w, l, fingers, gm_over_id):
+    """One-sigma input offset of a differential pair, in mV.
+
+    Each device of the pair has fingers of w by l (um) and averages their
+    draws. The two devices' current errors add in quadrature, and gm / Id
+    refers the difference to the input."""
+    for name, value in (("w", w), ("l", l), ("fingers", fingers), ("gm_over_id", gm_over_id)):
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, not {value}")
+    variance = finger_variance(parameters, w, l, gm_over_id)
+    return 1000 * math.sqrt(2 * variance / fingers) / gm_over_id
+
+
+def three_sigma_bound(sigma, samples):
+    """A bound for mean +/- 3 sigma of a number of samples when sigma is the true one.
+
+    Three sigma is widened by one standard error of a sample's sigma,
+    1 / sqrt(2 (n - 1)), and the standard error of its mean, 1 / sqrt(n), is
+    added; for 40 samples these are 11 % and 16 % of sigma."""
+    if not sigma > 0:
+        raise ValueError(f"sigma must be positive, not {sigma}")
+    if int(samples) != samples or samples < 2:
+        raise ValueError(f"samples must be a whole number of at least 2, not {samples}")
+    return sigma * (3 * (1 + 1 / math.sqrt(2 * (samples - 1))) + 1 / math.sqrt(samples))
+
+
 def gm_over_id_deck(device, sizes, current, corner):
     """Diode-connected devices of each size at the current and one per cent above it."""
     channel = kit.MOS_DEVICES[device]["channel"]
@@ -152,3 +178,21 @@ def size_mirror(device, current, reference_units, output_units, limit_pct, folde
         sigma = [ratio_sigma_pct(parameters, w, l, fingers, 2 * units, ratio) for units in output_units]
         candidates.append(MirrorEstimate(device, w, l, reference_units, list(output_units), current, ratio, sigma))
     return least_area(candidates, margin * limit_pct, least_gm_over_id)
+
+
+@dataclass
+class PairEstimate:
+    device: str
+    w: float
+    l: float
+    units: int
+    tail_current: float
+    gm_over_id: float
+    sigma_mv: float
+
+
+def pair_estimate(device, w, l, units, tail_current, folder, corner="tt"):
+    """Pelgrom estimate of the input offset of a pair as the library draws it, half the tail in each device."""
+    ratio = gm_over_id(device, [(w, l, 2 * units)], tail_current / 2, folder, corner)[0]
+    sigma = offset_sigma_mv(kit_mismatch(device), w, l, 2 * units, ratio)
+    return PairEstimate(device, w, l, units, tail_current, ratio, sigma)
