@@ -4,6 +4,8 @@ import klayout.db as db
 METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
+VIA1 = (19, 0)
 
 
 def read(gds):
@@ -78,3 +80,30 @@ def gates_outside_rings(layout, top):
             rings += 1
             covered += hole
     return inside - covered, rings
+
+
+def gates_on(layout, top, name, layer="metal2"):
+    """Gates whose poly is contacted by Metal1 that a Via1 joins to the Metal2 labelled name."""
+    dbu = layout.dbu
+    points = db.Region()
+    for text, x, y in labels(layout, top, METALS[layer]):
+        if text == name:
+            points.insert(db.Box(round(x / dbu) - 1, round(y / dbu) - 1, round(x / dbu) + 1, round(y / dbu) + 1))
+    bar = region(layout, top, METALS[layer]).merged().interacting(points)
+    metal1 = region(layout, top, METALS["metal1"]).merged().interacting(region(layout, top, *VIA1) & bar)
+    poly = region(layout, top, *GATPOLY).merged().interacting(region(layout, top, *CONT) & metal1)
+    return gates(layout, top).merged().interacting(poly)
+
+
+def centroid(layout, shapes):
+    """Area-weighted centre (um) of a region of rectangles."""
+    area = x = y = 0.0
+    for polygon in shapes.each():
+        box = polygon.bbox()
+        weight = polygon.area()
+        area += weight
+        x += weight * box.center().x
+        y += weight * box.center().y
+    if not area:
+        raise ValueError("no shapes to take a centroid of")
+    return x / area * layout.dbu, y / area * layout.dbu

@@ -106,3 +106,50 @@ def test_sized_mirror_meets_its_bound(tmp_path):
         other = matching.estimate("sg13_hv_nmos", design.w, shorter[-1], 1, [4], 20e-6, tmp_path / "other")
         assert 3 * other.sigma_pct[0] > 1.5 or other.gm_over_id < 4.0
     assert math.isclose(design.gate_area, 2 * design.w * design.l * 5)
+
+
+def test_offset_sigma_by_hand():
+    # one finger of 2 um by 1 um at gm/Id = 11.32 /V:
+    # (11.32 * 7 mV)^2 / 2 + 0.5 %^2 / 2 + (3 nm / 2 um)^2 + (3 nm / 1 um)^2 = 3.1633e-3
+    # four fingers a side: sqrt(2 * 3.1633e-3 / 4) / 11.32 = 3.513 mV
+    assert matching.offset_sigma_mv(HV_NMOS, 2.0, 1.0, 4, 11.32) == pytest.approx(3.513, abs=0.001)
+
+
+def test_offset_sigma_scales_with_area():
+    small = matching.offset_sigma_mv(HV_NMOS, 2.0, 1.0, 4, 10.0)
+    assert matching.offset_sigma_mv(HV_NMOS, 2.0, 1.0, 16, 10.0) == pytest.approx(small / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("field", ["w", "l", "fingers", "gm_over_id"])
+@pytest.mark.parametrize("value", [0, -1.0])
+def test_offset_sigma_refuses_bad_input(field, value):
+    values = {"w": 2.0, "l": 1.0, "fingers": 4, "gm_over_id": 10.0, field: value}
+    with pytest.raises(ValueError, match=field):
+        matching.offset_sigma_mv(HV_NMOS, **values)
+
+
+def test_three_sigma_bound_by_hand():
+    # 3 (1 + 1 / sqrt(78)) + 1 / sqrt(40) = 3.3397 + 0.1581
+    assert matching.three_sigma_bound(1.0, 40) == pytest.approx(3.4978, abs=1e-4)
+    # two samples are the fewest: 3 (1 + 1 / sqrt(2)) + 1 / sqrt(2)
+    assert matching.three_sigma_bound(2.0, 2) == pytest.approx(2 * 5.8284, abs=1e-3)
+
+
+@pytest.mark.parametrize("sigma, samples, message", [
+    (0.0, 40, "sigma"), (-1.0, 40, "sigma"), (1.0, 1, "samples"), (1.0, 2.5, "samples")])
+def test_three_sigma_bound_refuses_bad_input(sigma, samples, message):
+    with pytest.raises(ValueError, match=message):
+        matching.three_sigma_bound(sigma, samples)
+
+
+def test_pair_estimate_unknown_device(tmp_path):
+    with pytest.raises(KeyError):
+        matching.pair_estimate("nokit_nmos", 2.0, 1.0, 2, 20e-6, tmp_path / "pair")
+
+
+def test_pair_estimate_with_the_kit(tmp_path):
+    estimate = matching.pair_estimate("sg13_hv_nmos", 2.0, 1.0, 2, 20e-6, tmp_path / "pair")
+    ratio = matching.gm_over_id("sg13_hv_nmos", [(2.0, 1.0, 4)], 10e-6, tmp_path / "half")[0]
+    assert estimate.gm_over_id == pytest.approx(ratio, rel=1e-9)
+    assert estimate.sigma_mv == pytest.approx(
+        matching.offset_sigma_mv(HV_NMOS, 2.0, 1.0, 4, ratio), rel=1e-9)

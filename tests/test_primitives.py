@@ -6,6 +6,7 @@ import pytest
 import layout
 from glaprim import catalog, kit
 from glaprim.cell import ParameterError
+from glaprim.primitives.diffpair import diffpair
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror, spread
 from glaprim.primitives.mos_row import mos_row
@@ -85,6 +86,25 @@ def test_mirror(device, w, l, reference, outputs, built):
     assert f"XR R R S B {device} w={2 * w * reference:.4g}u" in netlist
     for k, units in enumerate(outputs, 1):
         assert f"XO{k} O{k} R S B {device} w={2 * w * units:.4g}u" in netlist
+
+
+@pytest.mark.parametrize("device, w, l, units", catalog.DIFFPAIRS)
+def test_diffpair(device, w, l, units, built):
+    cell = diffpair(device, w, l, units)
+    top_layout, top, netlist = check_views(cell, built)
+    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert project_instances_with_m(netlist) == []
+    for side in "AB":
+        assert f"X{side} D{side} G{side} S B {device} w={2 * w * units:.4g}u l={l}u ng={2 * units}" in netlist
+    assert netlist.count(f"S S S B {device} w={w}u l={l}u ng=1") == 2
+
+    # common centroid of the gates, each side found through its own gate bar
+    first = layout.gates_on(top_layout, top, "GA")
+    second = layout.gates_on(top_layout, top, "GB")
+    assert first.count() == second.count() == 2 * units
+    assert (first & second).is_empty()
+    for a, b in zip(layout.centroid(top_layout, first), layout.centroid(top_layout, second)):
+        assert abs(a - b) <= 0.005
 
 
 def test_empty_ring_is_closed(built):
@@ -195,3 +215,49 @@ def test_matched_mirror(built, tmp_path):
     assert f"XR R R S B sg13_hv_nmos w={2 * w:.4g}u l={l}u ng=2" in netlist
     assert f"XO1 O1 R S B sg13_hv_nmos w={8 * w:.4g}u l={l}u ng=8" in netlist
     assert 3 * record["sigma_pct"][0] <= 0.75 * catalog.MIRROR_MATCH_PCT
+
+
+def test_diffpair_unknown_device():
+    with pytest.raises(ParameterError) as error:
+        diffpair("nokit_nmos", 2.0, 1.0, 2)
+    assert error.value.parameter == "device"
+
+
+@pytest.mark.parametrize("device", sorted(kit.MOS_DEVICES))
+def test_diffpair_length_under_minimum(device):
+    short = kit.min_length(device) - 0.005
+    with pytest.raises(ParameterError) as error:
+        diffpair(device, 2.0, short, 2)
+    assert error.value.parameter == "l"
+    diffpair(device, 2.0, kit.min_length(device), 2)
+
+
+def test_diffpair_narrow_finger():
+    # 1.08 um fingers hold the two drain bars
+    with pytest.raises(ParameterError) as error:
+        diffpair("sg13_hv_nmos", 1.075, 1.0, 2)
+    assert error.value.parameter == "w"
+    diffpair("sg13_hv_nmos", 1.08, 1.0, 2)
+
+
+@pytest.mark.parametrize("units", [0, 1, 3, 2.5, -2])
+def test_diffpair_bad_units(units):
+    with pytest.raises(ParameterError) as error:
+        diffpair("sg13_hv_nmos", 2.0, 1.0, units)
+    assert error.value.parameter == "units"
+
+
+def test_diffpair_least_units():
+    assert diffpair("sg13_hv_nmos", 2.0, 1.0, 2).values["units"] == 2
+
+
+@pytest.mark.parametrize("pattern", ["ABAB", "AABB", "ABB", "ABBAAB", "ABCA", "abba"])
+def test_diffpair_pattern_off_centroid(pattern):
+    with pytest.raises(ParameterError) as error:
+        diffpair("sg13_hv_nmos", 2.0, 1.0, 2, pattern=pattern)
+    assert error.value.parameter == "pattern"
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "BAAB"])
+def test_diffpair_pattern_on_centroid(pattern):
+    diffpair("sg13_hv_nmos", 2.0, 1.0, 2, pattern=pattern)
