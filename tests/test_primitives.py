@@ -137,11 +137,16 @@ def test_length_under_minimum(device):
     with pytest.raises(ParameterError) as error:
         mirror(device, 2.0, short, 1, [2])
     assert error.value.parameter == "l"
+    with pytest.raises(ParameterError) as error:
+        diffpair(device, 2.0, short, 2)
+    assert error.value.parameter == "l"
     mos_row(device, 1.0, kit.min_length(device), 2)
+    diffpair(device, 2.0, kit.min_length(device), 2)
 
 
 def test_unknown_device():
-    for make in (lambda: mos_row("nokit_hv_nmos", 1.0, 0.45, 2), lambda: mirror("nokit_nmos", 2.0, 1.0, 1, [2])):
+    for make in (lambda: mos_row("nokit_hv_nmos", 1.0, 0.45, 2), lambda: mirror("nokit_nmos", 2.0, 1.0, 1, [2]),
+                 lambda: diffpair("nokit_nmos", 2.0, 1.0, 2)):
         with pytest.raises(ParameterError) as error:
             make()
         assert error.value.parameter == "device"
@@ -215,21 +220,6 @@ def test_matched_mirror(built, tmp_path):
     assert f"XR R R S B sg13_hv_nmos w={2 * w:.4g}u l={l}u ng=2" in netlist
     assert f"XO1 O1 R S B sg13_hv_nmos w={8 * w:.4g}u l={l}u ng=8" in netlist
     assert 3 * record["sigma_pct"][0] <= 0.75 * catalog.MIRROR_MATCH_PCT
-
-
-def test_diffpair_unknown_device():
-    with pytest.raises(ParameterError) as error:
-        diffpair("nokit_nmos", 2.0, 1.0, 2)
-    assert error.value.parameter == "device"
-
-
-@pytest.mark.parametrize("device", sorted(kit.MOS_DEVICES))
-def test_diffpair_length_under_minimum(device):
-    short = kit.min_length(device) - 0.005
-    with pytest.raises(ParameterError) as error:
-        diffpair(device, 2.0, short, 2)
-    assert error.value.parameter == "l"
-    diffpair(device, 2.0, kit.min_length(device), 2)
 
 
 def test_diffpair_narrow_finger():
