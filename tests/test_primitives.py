@@ -8,6 +8,7 @@ import layout
 from glaprim import catalog, kit, sim
 from glaprim.cell import ParameterError
 from glaprim.primitives import resistor_string as strings
+from glaprim.primitives.diffpair import diffpair
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror, spread
 from glaprim.primitives.mos_row import mos_row
@@ -90,6 +91,25 @@ def test_mirror(device, w, l, reference, outputs, built):
         assert f"XO{k} O{k} R S B {device} w={2 * w * units:.4g}u" in netlist
 
 
+@pytest.mark.parametrize("device, w, l, units", catalog.DIFFPAIRS)
+def test_diffpair(device, w, l, units, built):
+    cell = diffpair(device, w, l, units)
+    top_layout, top, netlist = check_views(cell, built)
+    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert project_instances_with_m(netlist) == []
+    for side in "AB":
+        assert f"X{side} D{side} G{side} S B {device} w={2 * w * units:.4g}u l={l}u ng={2 * units}" in netlist
+    assert netlist.count(f"S S S B {device} w={w}u l={l}u ng=1") == 2
+
+    # common centroid of the gates, each side found through its own gate bar
+    first = layout.gates_on(top_layout, top, "GA")
+    second = layout.gates_on(top_layout, top, "GB")
+    assert first.count() == second.count() == 2 * units
+    assert (first & second).is_empty()
+    for a, b in zip(layout.centroid(top_layout, first), layout.centroid(top_layout, second)):
+        assert abs(a - b) <= 0.005
+
+
 def test_empty_ring_is_closed(built):
     cell = guard_ring(4.0, 3.0, "p")
     top_layout, top, _ = check_views(cell, built)
@@ -120,11 +140,16 @@ def test_length_under_minimum(device):
     with pytest.raises(ParameterError) as error:
         mirror(device, 2.0, short, 1, [2])
     assert error.value.parameter == "l"
+    with pytest.raises(ParameterError) as error:
+        diffpair(device, 2.0, short, 2)
+    assert error.value.parameter == "l"
     mos_row(device, 1.0, kit.min_length(device), 2)
+    diffpair(device, 2.0, kit.min_length(device), 2)
 
 
 def test_unknown_device():
-    for make in (lambda: mos_row("nokit_hv_nmos", 1.0, 0.45, 2), lambda: mirror("nokit_nmos", 2.0, 1.0, 1, [2])):
+    for make in (lambda: mos_row("nokit_hv_nmos", 1.0, 0.45, 2), lambda: mirror("nokit_nmos", 2.0, 1.0, 1, [2]),
+                 lambda: diffpair("nokit_nmos", 2.0, 1.0, 2)):
         with pytest.raises(ParameterError) as error:
             make()
         assert error.value.parameter == "device"
@@ -294,3 +319,34 @@ def test_string_off_grid(no_magic):
     with pytest.raises(ParameterError) as error:
         resistor_string(1.002, 10.0, 2)
     assert error.value.parameter == "width"
+
+
+def test_diffpair_narrow_finger():
+    # 1.08 um fingers hold the two drain bars
+    with pytest.raises(ParameterError) as error:
+        diffpair("sg13_hv_nmos", 1.075, 1.0, 2)
+    assert error.value.parameter == "w"
+    diffpair("sg13_hv_nmos", 1.08, 1.0, 2)
+
+
+@pytest.mark.parametrize("units", [0, 1, 3, 2.5, -2])
+def test_diffpair_bad_units(units):
+    with pytest.raises(ParameterError) as error:
+        diffpair("sg13_hv_nmos", 2.0, 1.0, units)
+    assert error.value.parameter == "units"
+
+
+def test_diffpair_least_units():
+    assert diffpair("sg13_hv_nmos", 2.0, 1.0, 2).values["units"] == 2
+
+
+@pytest.mark.parametrize("pattern", ["ABAB", "AABB", "ABB", "ABBAAB", "ABCA", "abba"])
+def test_diffpair_pattern_off_centroid(pattern):
+    with pytest.raises(ParameterError) as error:
+        diffpair("sg13_hv_nmos", 2.0, 1.0, 2, pattern=pattern)
+    assert error.value.parameter == "pattern"
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "BAAB"])
+def test_diffpair_pattern_on_centroid(pattern):
+    diffpair("sg13_hv_nmos", 2.0, 1.0, 2, pattern=pattern)
