@@ -11,8 +11,8 @@ from pathlib import Path
 from glaprim import kit
 from glaprim.cell import Rect
 
-# magic writes .mag coordinates at magscale 1 2 of a 0.01 um lambda
-MAG_UNIT = 0.005
+# magic writes .mag coordinates in a 0.01 um lambda, divided by the file's magscale
+LAMBDA = 0.01
 
 CACHE = Path(os.environ.get("GLAPRIM_CACHE", "build/cache/devices"))
 
@@ -43,7 +43,12 @@ def parse_mag(text):
     layers = {}
     labels = []
     current = None
+    unit = LAMBDA
     for line in text.splitlines():
+        scale = re.match(r"magscale (\d+) (\d+)", line)
+        if scale:
+            unit = LAMBDA * int(scale.group(1)) / int(scale.group(2))
+            continue
         header = re.match(r"<< (\S+) >>", line)
         if header:
             current = header.group(1)
@@ -52,10 +57,10 @@ def parse_mag(text):
         if not fields:
             continue
         if fields[0] == "rect" and current not in (None, "checkpaint"):
-            x0, y0, x1, y1 = (int(v) * MAG_UNIT for v in fields[1:5])
+            x0, y0, x1, y1 = (int(v) * unit for v in fields[1:5])
             layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
         elif fields[0] == "rlabel":
-            x0, y0 = int(fields[2]) * MAG_UNIT, int(fields[3]) * MAG_UNIT
+            x0, y0 = int(fields[2]) * unit, int(fields[3]) * unit
             labels.append((fields[-1], fields[1], x0, y0))
     return layers, labels
 
