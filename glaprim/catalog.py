@@ -3,6 +3,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from glaprim import matching
+from glaprim.primitives.cap_array import cap_array
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror
 from glaprim.primitives.mos_row import mos_row
@@ -17,6 +18,12 @@ MIRRORS = [
 ]
 MATCHED = ("sg13_hv_nmos", 1, [4])
 MATCHED_NAME = "mirror_hv_nmos_matched_r1_o4"
+
+# groups, unit side and pitch (um)
+CAP_ARRAYS = [
+    ([4, 4], 4.0, 4.0, 8.0),
+    ([2, 4, 2], 6.0, 6.0, 10.0),
+]
 
 
 def mirror_estimates(root):
@@ -48,6 +55,7 @@ def primitives(root):
         *[mirror(*size) for size in MIRRORS],
         mirror(matched.device, matched.w, matched.l, matched.reference_units, matched.output_units,
                name=MATCHED_NAME),
+        *[cap_array(*size) for size in CAP_ARRAYS],
     ]
 
 
