@@ -20,6 +20,15 @@ def generator_minimum():
     return max(sides)
 
 
+def extraction_halo():
+    """How far Magic's extraction looks sideways for fringe capacitance (um)."""
+    path = kit.pdk_root() / "libs.tech" / "magic" / f"{kit.KIT}-extract.tech"
+    found = re.search(r"^\s*sidehalo\s+([\d.]+)", path.read_text(), re.M)
+    if not found:
+        raise RuntimeError(f"{path} gives no sidehalo")
+    return float(found.group(1))
+
+
 def unit_minimum():
     return max(kit.rule("Mim_a"), generator_minimum())
 
@@ -128,6 +137,8 @@ class Frame:
         ]
         if buses:
             across.append(self.bus_x(0) - self.bus_x(buses - 1) + self.bus + kit.rule("TM2_b"))
+            # where the left half's columns meet the mirrored right half's
+            across.append(2 * (self.bus_x(0) + self.bus / 2) + kit.rule("TM2_b"))
         pad = self.tie_pad()
         down = [
             self.top_half_height() - pad.y0 + kit.rule("TM1_b"),
@@ -138,12 +149,30 @@ class Frame:
         return snap(math.ceil(max(across + down) / 0.005 - 1e-6) * 0.005)
 
 
+def mirror_map(grid, rows, columns):
+    """The group that each group becomes in the pattern mirrored left to right, or None."""
+    found = {}
+    for (c, r), group in grid.items():
+        if found.setdefault(group, grid[(columns - 1 - c, r)]) != grid[(columns - 1 - c, r)]:
+            return None
+    return found if len(set(found.values())) == len(found) else None
+
+
 def layout_plan(groups, w, l, columns):
+    """The pattern and each column's buses in order, the first over the plates.
+
+    The right half's columns route to the right as mirror images of the left
+    half's, and where the pattern maps groups onto each other in that mirror,
+    their buses follow, so those groups see the same wiring to the bottom plate."""
     check_unit(w, l)
     check_groups(groups)
     columns = columns or default_columns(sum(groups))
     grid, rows = pattern(groups, columns)
     nets = {c: sorted({grid[(c, r)] for r in range(rows)}) for c in range(columns)}
+    mapping = mirror_map(grid, rows, columns)
+    for c in range(columns - columns // 2, columns):
+        if mapping:
+            nets[c] = [mapping[group] for group in nets[columns - 1 - c]]
     return grid, rows, columns, nets
 
 
@@ -207,26 +236,31 @@ def cap_array(groups, w, l=None, pitch=None, columns=None, name=None):
         cell.paint("via5", frame.tie_via().moved(x, y))
 
     # top-plate buses over each column, up to one joiner per group over the array
-    joiner_base = (rows + 1) * pitch + frame.top_half_height() + kit.rule("TM1_b")
+    # the joiners sit a whole extraction halo above the dummies, because the lowest would
+    # otherwise see more of the bottom plate than the others and skew the groups' ratio
+    joiner_base = snap((rows + 1) * pitch + max(frame.bottom.y1 + extraction_halo(),
+                                                 frame.top_half_height() + kit.rule("TM1_b")))
     joiner_pitch = snap(frame.pad + kit.rule("TM1_b"))
     buses = []
     for c in range(columns):
         x0 = (c + 1) * pitch
+        side = -1 if c >= columns - columns // 2 else 1
         for k, group in enumerate(nets[c]):
-            buses.append((x0 + frame.bus_x(k), group, [(r + 1) * pitch for r in range(rows) if grid[(c, r)] == group],
-                          x0 + frame.plate.x1))
+            buses.append((x0 + side * frame.bus_x(k), group, [(r + 1) * pitch for r in range(rows) if grid[(c, r)] == group],
+                          x0))
     vias = []
     for group in range(len(groups)):
         xs = [x for x, g, _, _ in buses if g == group]
         y = joiner_base + group * joiner_pitch
         joiner = cell.paint("metal6", Rect(min(xs) - frame.pad / 2, y, max(xs) + frame.pad / 2, y + frame.pad))
         cell.add_port(ports[group], "metal6", joiner)
-    for x, group, centres, plate_edge in buses:
+    for x, group, centres, centre in buses:
         y = joiner_base + group * joiner_pitch
         cell.paint("metal7", Rect(x - frame.bus / 2, pitch - frame.pad / 2, x + frame.bus / 2, y + frame.pad))
         vias.append(Rect(x - frame.pad / 2, y, x + frame.pad / 2, y + frame.pad))
         for yc in centres:
-            cell.paint("metal6", Rect(x - frame.pad / 2, yc - frame.pad / 2, plate_edge, yc + frame.pad / 2))
+            cell.paint("metal6", Rect(min(x - frame.pad / 2, centre + frame.plate.x0), yc - frame.pad / 2,
+                                      max(x + frame.pad / 2, centre + frame.plate.x1), yc + frame.pad / 2))
             vias.append(Rect(x - frame.pad / 2, yc - frame.pad / 2, x + frame.pad / 2, yc + frame.pad / 2))
     # a via painted before the metal around it would be painted over
     for via in vias:
