@@ -1,9 +1,10 @@
 import klayout.db as db
 
 # GDS layer numbers of the kit's metals; labels sit on datatype 25
-METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
+METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67, "metal6": 126, "metal7": 134}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+MIM = (36, 0)
 
 
 def read(gds):

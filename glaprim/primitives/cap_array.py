@@ -252,8 +252,10 @@ def cap_array(groups, w, l=None, pitch=None, columns=None, name=None):
     for group in range(len(groups)):
         xs = [x for x, g, _, _ in buses if g == group]
         y = joiner_base + group * joiner_pitch
-        joiner = cell.paint("metal6", Rect(min(xs) - frame.pad / 2, y, max(xs) + frame.pad / 2, y + frame.pad))
-        cell.add_port(ports[group], "metal6", joiner)
+        # the label goes on a tab beside the vias, because magic drops one that falls on a via
+        tab = Rect(min(xs) - frame.pad / 2 - kit.rule("TM1_a"), y, min(xs) - frame.pad / 2, y + frame.pad)
+        cell.paint("metal6", Rect(tab.x0, y, max(xs) + frame.pad / 2, y + frame.pad))
+        cell.add_port(ports[group], "metal6", tab)
     for x, group, centres, centre in buses:
         y = joiner_base + group * joiner_pitch
         cell.paint("metal7", Rect(x - frame.bus / 2, pitch - frame.pad / 2, x + frame.bus / 2, y + frame.pad))
