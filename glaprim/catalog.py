@@ -3,6 +3,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from glaprim import matching
+from glaprim.primitives.cap_array import cap_array
 from glaprim.primitives.diffpair import diffpair
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror
@@ -28,6 +29,12 @@ MATCHED_NAME = "mirror_hv_nmos_matched_r1_o4"
 RESISTOR_STRINGS = [
     (1.0, 9.5, 4, "rppd"),
     (0.5, 20.0, 6, "rhigh"),
+]
+
+# groups, unit side and pitch (um)
+CAP_ARRAYS = [
+    ([4, 4], 4.0, 4.0, 8.0),
+    ([2, 4, 2], 6.0, 6.0, 10.0),
 ]
 
 
@@ -62,6 +69,7 @@ def primitives(root):
                name=MATCHED_NAME),
         *[resistor_string(*size) for size in RESISTOR_STRINGS],
         *[diffpair(*size) for size in DIFFPAIRS],
+        *[cap_array(*size) for size in CAP_ARRAYS],
     ]
 
 
