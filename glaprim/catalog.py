@@ -6,6 +6,7 @@ from glaprim import matching
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror
 from glaprim.primitives.mos_row import mos_row
+from glaprim.primitives.npn_array import npn_array
 
 # the mirror benches' reference current and the mismatch rows' limit in signoff/primitives.toml
 MIRROR_CURRENT = 20e-6
@@ -17,6 +18,9 @@ MIRRORS = [
 ]
 MATCHED = ("sg13_hv_nmos", 1, [4])
 MATCHED_NAME = "mirror_hv_nmos_matched_r1_o4"
+
+# emitters per unit of the two npn arrays
+NPN_EMITTERS = [1, 2]
 
 
 def mirror_estimates(root):
@@ -48,6 +52,7 @@ def primitives(root):
         *[mirror(*size) for size in MIRRORS],
         mirror(matched.device, matched.w, matched.l, matched.reference_units, matched.output_units,
                name=MATCHED_NAME),
+        *[npn_array(nx) for nx in NPN_EMITTERS],
     ]
 
 

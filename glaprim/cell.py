@@ -126,11 +126,7 @@ class Cell:
     def place(self, cell, name, dx, dy):
         instance = Instance(name, cell, snap(dx), snap(dy))
         self.instances.append(instance)
-        # magic moves by the extent of what is painted, which has no implant margins
-        box = cell.drawn_bbox.moved(instance.dx, instance.dy)
-        self.lines.append(
-            f"box 0 0 0 0\ngetcell {cell.name}\nidentify {name}\n"
-            f"move to {box.x0:g}um {box.y0:g}um")
+        self.lines.append(cell.place_tcl(name, instance.dx, instance.dy))
         return instance
 
     def add_device(self, device, name, cx, cy):
@@ -178,6 +174,15 @@ class Cell:
             raise ValueError(f"cell {self.name} is empty")
         return box
 
+    def place_tcl(self, instance, dx, dy):
+        # magic moves by the extent of what is painted, which has no implant margins
+        box = self.drawn_bbox.moved(dx, dy)
+        return (f"box 0 0 0 0\ngetcell {self.name}\nidentify {instance}\n"
+                f"move to {box.x0:g}um {box.y0:g}um")
+
+    def define_tcl(self):
+        return f"load {self.name} -silent\n{self.body_tcl()}\nsave {self.name}"
+
     def subcells(self):
         """Every cell placed below this one, deepest first, each once."""
         seen = {}
@@ -199,7 +204,7 @@ class Cell:
     def magic_tcl(self, gds_path):
         parts = ["drc off", "snap internal"]
         for cell in self.subcells() + [self]:
-            parts.append(f"load {cell.name} -silent\n{cell.body_tcl()}\nsave {cell.name}")
+            parts.append(cell.define_tcl())
         parts.append(f"load {self.name}\nselect top cell\nexpand\nwriteall force")
         parts.append(f"gds write {gds_path}\nquit -noprompt")
         return "\n\n".join(parts) + "\n"
@@ -213,5 +218,7 @@ class Cell:
         for cell in self.subcells() + [self]:
             if cell.name not in seen:
                 seen.add(cell.name)
-                blocks.append(cell.subckt())
+                text = cell.subckt()
+                if text:
+                    blocks.append(text)
         return "\n".join(blocks)

@@ -56,3 +56,18 @@ def min_length(device):
     if not thick:
         return rule("Gat_a")
     return rule("Gat_a3") if MOS_DEVICES[device]["channel"] == "n" else rule("Gat_a4")
+
+
+NPN_DEVICES = ["npn13G2"]
+UNITS = {"u": 1.0, "n": 1e-3, "m": 1e3}
+
+
+def dimension(name):
+    """A device limit of the kit's tech JSON given with a unit ('0.9u'), in um."""
+    params = _tech_params()
+    if name not in params:
+        raise KeyError(f"the kit's tech JSON has no value {name}")
+    value = str(params[name]).strip()
+    if value and value[-1] in UNITS:
+        return float(value[:-1]) * UNITS[value[-1]]
+    return float(value)
