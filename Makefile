@@ -6,6 +6,7 @@ INSTALLED := build/.installed
 all: $(INSTALLED)
 	$(PYTHON) -m glaprim.build --root build
 	$(PYTHON) -m blocks.lvds_tx.build --root build
+	$(PYTHON) -m glaprim.checks.rings build/gds/*.gds
 
 $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'

@@ -1,45 +1,15 @@
+import re
+
 import klayout.db as db
 
-# GDS layer numbers of the kit's metals; labels sit on datatype 25
-METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{gds} has {len(tops)} top cells")
-    return layout, tops[0]
-
-
-def region(layout, top, layer, datatype=0):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
-
-
-def labels(layout, top, layer):
-    """Text strings and points (um) on a metal's label layer of the top cell only."""
-    index = layout.find_layer(layer, 25)
-    found = []
-    if index is None:
-        return found
-    for shape in top.shapes(index).each():
-        if shape.is_text():
-            point = shape.text.trans.disp
-            found.append((shape.text.string, point.x * layout.dbu, point.y * layout.dbu))
-    return found
+from glaprim import gds
 
 
 def port_on_metal(layout, top, port):
     """True when a label of the port lies on drawn metal of its layer."""
-    layer = METALS[port.layer]
-    metal = region(layout, top, layer)
-    for text, x, y in labels(layout, top, layer):
+    layer = gds.METALS[port.layer]
+    metal = gds.region(layout, top, layer)
+    for text, x, y in gds.labels(layout, top, layer):
         if text != port.name:
             continue
         point = db.Box(round(x / layout.dbu) - 1, round(y / layout.dbu) - 1,
@@ -49,32 +19,34 @@ def port_on_metal(layout, top, port):
     return False
 
 
-def ring_holes(layout, top):
-    """Each closed Activ ring of the cell with the region of its hole."""
-    active = region(layout, top, *ACTIV).merged()
-    for polygon in active.each():
-        if polygon.holes():
-            hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-            yield polygon, hull - db.Region(polygon)
+def check_views(cell, built):
+    gds_path, netlist = built(cell)
+    top_layout, top = gds.read(gds_path)
+    assert top.name == cell.name
+
+    # ports on metal
+    for port in cell.ports:
+        assert port_on_metal(top_layout, top, port), f"port {port.name} is not on {port.layer}"
+
+    # bounding box
+    box = top.dbbox()
+    drawn = cell.bbox
+    for ours, theirs in zip((drawn.x0, drawn.y0, drawn.x1, drawn.y1), (box.left, box.bottom, box.right, box.top)):
+        assert abs(ours - theirs) < 0.006
+
+    # subcircuit header in port order
+    header = re.search(rf"^\.subckt {cell.name} (.*)$", netlist, re.M)
+    assert header and header.group(1).split() == cell.port_order
+    return top_layout, top, netlist
 
 
-def gates(layout, top):
-    return region(layout, top, *GATPOLY) & region(layout, top, *ACTIV)
-
-
-def closed_rings(layout, top):
-    """Closed Activ rings whose hole holds every gate of the cell."""
-    inside = gates(layout, top)
-    return [polygon for polygon, hole in ring_holes(layout, top) if (inside - hole).is_empty()]
-
-
-def gates_outside_rings(layout, top):
-    """Gate area that no closed tap ring surrounds, and the number of rings around gates."""
-    inside = gates(layout, top)
-    covered = db.Region()
-    rings = 0
-    for _, hole in ring_holes(layout, top):
-        if not (inside & hole).is_empty():
-            rings += 1
-            covered += hole
-    return inside - covered, rings
+def project_instances_with_m(netlist):
+    ours = set(re.findall(r"^\.subckt (\S+)", netlist, re.M))
+    bad = []
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Xx":
+            model = [f for f in fields[1:] if "=" not in f][-1]
+            if model in ours and any(f.lower().startswith("m=") for f in fields):
+                bad.append(line)
+    return bad

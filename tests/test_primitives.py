@@ -1,10 +1,10 @@
 import json
-import re
 
 import pytest
 
-import layout
-from glaprim import catalog, kit
+from layout import check_views, project_instances_with_m
+from glaprim import catalog, gds, kit
+from glaprim.checks import rings
 from glaprim.cell import ParameterError
 from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror, spread
@@ -26,44 +26,11 @@ MIRRORS = [
 ]
 
 
-def check_views(cell, built):
-    gds, netlist = built(cell)
-    top_layout, top = layout.read(gds)
-    assert top.name == cell.name
-
-    # ports on metal
-    for port in cell.ports:
-        assert layout.port_on_metal(top_layout, top, port), f"port {port.name} is not on {port.layer}"
-
-    # bounding box
-    box = top.dbbox()
-    drawn = cell.bbox
-    for ours, theirs in zip((drawn.x0, drawn.y0, drawn.x1, drawn.y1), (box.left, box.bottom, box.right, box.top)):
-        assert abs(ours - theirs) < 0.006
-
-    # subcircuit header in port order
-    header = re.search(rf"^\.subckt {cell.name} (.*)$", netlist, re.M)
-    assert header and header.group(1).split() == cell.port_order
-    return top_layout, top, netlist
-
-
-def project_instances_with_m(netlist):
-    ours = set(re.findall(r"^\.subckt (\S+)", netlist, re.M))
-    bad = []
-    for line in netlist.splitlines():
-        fields = line.split()
-        if fields and fields[0][0] in "Xx":
-            model = [f for f in fields[1:] if "=" not in f][-1]
-            if model in ours and any(f.lower().startswith("m=") for f in fields):
-                bad.append(line)
-    return bad
-
-
 @pytest.mark.parametrize("device, w, l, fingers", ROWS)
 def test_mos_row(device, w, l, fingers, built):
     cell = mos_row(device, w, l, fingers)
     top_layout, top, netlist = check_views(cell, built)
-    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert len(rings.closed_rings(top_layout, top)) == 1
     assert f"w={w * fingers:.4g}u" in netlist and f"ng={fingers}" in netlist
     assert project_instances_with_m(netlist) == []
 
@@ -72,7 +39,7 @@ def test_mos_row(device, w, l, fingers, built):
 def test_guard_ring(width, height, kind, inner, built):
     cell = guard_ring(width, height, kind, around=mos_row(*inner, ring=False))
     top_layout, top, netlist = check_views(cell, built)
-    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert len(rings.closed_rings(top_layout, top)) == 1
     assert project_instances_with_m(netlist) == []
 
 
@@ -80,7 +47,7 @@ def test_guard_ring(width, height, kind, inner, built):
 def test_mirror(device, w, l, reference, outputs, built):
     cell = mirror(device, w, l, reference, outputs)
     top_layout, top, netlist = check_views(cell, built)
-    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert len(rings.closed_rings(top_layout, top)) == 1
     assert project_instances_with_m(netlist) == []
     assert f"XR R R S B {device} w={2 * w * reference:.4g}u" in netlist
     for k, units in enumerate(outputs, 1):
@@ -90,15 +57,15 @@ def test_mirror(device, w, l, reference, outputs, built):
 def test_empty_ring_is_closed(built):
     cell = guard_ring(4.0, 3.0, "p")
     top_layout, top, _ = check_views(cell, built)
-    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert len(rings.closed_rings(top_layout, top)) == 1
 
 
 def test_ring_check_sees_a_gap(built):
     cell = guard_ring(4.0, 3.0, "p")
     gap = cell.shapes[1][1]
     cell.lines.append(f"box {gap.x0 + 1:g}um {gap.y0 - 1:g}um {gap.x0 + 1.005:g}um {gap.y1 + 1:g}um\nerase hvpsd\nerase hvpsc")
-    top_layout, top = layout.read(built(cell)[0])
-    assert layout.closed_rings(top_layout, top) == []
+    top_layout, top = gds.read(built(cell)[0])
+    assert rings.closed_rings(top_layout, top) == []
 
 
 def test_interdigitation_spreads_units():
@@ -189,7 +156,7 @@ def test_matched_mirror(built, tmp_path):
     cells = {c.name: c for c in catalog.primitives(tmp_path / "build")}
     cell = cells[catalog.MATCHED_NAME]
     top_layout, top, netlist = check_views(cell, built)
-    assert len(layout.closed_rings(top_layout, top)) == 1
+    assert len(rings.closed_rings(top_layout, top)) == 1
     record = json.loads((tmp_path / "build/sizing/mirrors.json").read_text())[catalog.MATCHED_NAME]
     w, l = record["w"], record["l"]
     assert f"XR R R S B sg13_hv_nmos w={2 * w:.4g}u l={l}u ng=2" in netlist

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 import layout
-from glaprim import sim
+from glaprim import gds, sim
+from glaprim.checks import rings
 
 from blocks.lvds_tx import build, sizing
 from blocks.lvds_tx.stage import PORTS, lvds_stage
@@ -41,8 +42,8 @@ def test_sizing_meets_its_targets(stage):
 
 
 def test_ports_and_wires(stage):
-    _, cell, gds, netlist, _ = stage
-    top_layout, top = layout.read(gds)
+    _, cell, gds_path, netlist, _ = stage
+    top_layout, top = gds.read(gds_path)
     assert sorted(p.name for p in cell.ports) == sorted(PORTS)
     for port in cell.ports:
         assert layout.port_on_metal(top_layout, top, port), port.name
@@ -55,10 +56,10 @@ def test_ports_and_wires(stage):
 
 
 def test_every_gate_in_a_ring(stage):
-    top_layout, top = layout.read(stage[2])
-    outside, rings = layout.gates_outside_rings(top_layout, top)
+    top_layout, top = gds.read(stage[2])
+    outside, count = rings.gates_outside_rings(top_layout, top)
     assert outside.is_empty()
-    assert rings == 5
+    assert count == 5
 
 
 def test_no_multiplier_on_project_cells(stage):
@@ -70,8 +71,8 @@ def test_no_multiplier_on_project_cells(stage):
 
 
 def test_bbox_matches_gds(stage):
-    _, cell, gds, _, _ = stage
-    _, top = layout.read(gds)
+    _, cell, gds_path, _, _ = stage
+    _, top = gds.read(gds_path)
     box = top.dbbox()
     drawn = cell.bbox
     for ours, theirs in zip((drawn.x0, drawn.y0, drawn.x1, drawn.y1), (box.left, box.bottom, box.right, box.top)):

@@ -14,7 +14,9 @@ set num_threads=1
 op
 let nx1 = (v(e2_nx1) - v(e1_nx1)) * 1000
 let nx2 = (v(e2_nx2) - v(e1_nx2)) * 1000
+let vbe = (v(vdd) - v(e1_nx1)) * 1000
 echo "dvbe_nx1_mv = $&nx1"
 echo "dvbe_nx2_mv = $&nx2"
+echo "vbe_q1_nx1_mv = $&vbe"
 .endc
 .end
