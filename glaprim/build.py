@@ -18,8 +18,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="glaprim.build")
     parser.add_argument("--root", default="build")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
+    parser.add_argument("--only", nargs="+", metavar="CELL", help="build these cells of the catalog alone")
     args = parser.parse_args(argv)
     cells = catalog.cells(args.root)
+    if args.only:
+        unknown = sorted(set(args.only) - {c.name for c in cells})
+        if unknown:
+            parser.error(f"no cell {', '.join(unknown)} in the catalog")
+        cells = [c for c in cells if c.name in args.only]
     if args.list:
         print("\n".join(c.name for c in cells))
         return 0
