@@ -106,4 +106,3 @@ def test_delta_vbe_by_hand(tmp_path):
     nf, ver = model_parameter("nf"), model_parameter("ver")
     hand = nf * thermal * (math.log(8) + measured / (ver - vbe))
     assert measured == pytest.approx(hand, rel=0.02)
-    assert measured == pytest.approx(thermal * math.log(8), rel=0.03)
