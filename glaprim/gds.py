@@ -4,7 +4,6 @@ import klayout.db as db
 METALS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50, "metal5": 67}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
-EMITTER = (33, 0)
 PIN = 2
 LABEL = 25
 
@@ -42,9 +41,3 @@ def labels(layout, cell, layer, datatype=LABEL):
             found.append((shape.text.string, point.x * layout.dbu, point.y * layout.dbu))
     return found
 
-
-def metal_name(layer):
-    for name, number in METALS.items():
-        if number == layer:
-            return name
-    raise KeyError(f"GDS layer {layer} is no metal of the kit")

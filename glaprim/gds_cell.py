@@ -51,9 +51,6 @@ class GdsCell:
                 return port
         raise KeyError(f"GDS cell {self.name} has no terminal {name}")
 
-    def terminals(self, name):
-        return [p for p in self.ports if p.name == name]
-
     def subcells(self):
         return []
 
@@ -73,13 +70,7 @@ def from_gds(path, text_layer=(63, 0)):
     path = Path(path).resolve()
     layout, top = gds.read(path)
     box = top.dbbox()
-    texts = []
-    index = layout.find_layer(*text_layer)
-    if index is not None:
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                point = shape.text.trans.disp
-                texts.append((shape.text.string, point.x * layout.dbu, point.y * layout.dbu))
+    texts = gds.labels(layout, top, *text_layer)
     ports = []
     for metal, number in gds.METALS.items():
         index = layout.find_layer(number, gds.PIN)
