@@ -9,6 +9,7 @@ from glaprim.primitives.guard_ring import guard_ring
 from glaprim.primitives.mirror import mirror
 from glaprim.primitives.mos_row import mos_row
 from glaprim.primitives.resistor_string import resistor_string
+from glaprim.primitives.npn_array import npn_array
 
 # the mirror benches' reference current and the mismatch rows' limit in signoff/primitives.toml
 MIRROR_CURRENT = 20e-6
@@ -36,6 +37,9 @@ CAP_ARRAYS = [
     ([4, 4], 4.0, 4.0, 8.0),
     ([2, 4, 2], 6.0, 6.0, 10.0),
 ]
+
+# emitters per unit of the two npn arrays
+NPN_EMITTERS = [1, 2]
 
 
 def mirror_estimates(root):
@@ -70,6 +74,7 @@ def primitives(root):
         *[resistor_string(*size) for size in RESISTOR_STRINGS],
         *[diffpair(*size) for size in DIFFPAIRS],
         *[cap_array(*size) for size in CAP_ARRAYS],
+        *[npn_array(nx) for nx in NPN_EMITTERS],
     ]
 
 

@@ -64,3 +64,6 @@ def min_length(device):
     if not thick:
         return rule("Gat_a")
     return rule("Gat_a3") if MOS_DEVICES[device]["channel"] == "n" else rule("Gat_a4")
+
+
+NPN_DEVICES = ["npn13G2"]
