@@ -85,7 +85,7 @@ Two cells are signed off in ``signoff/primitives.toml``, each with a bench that 
      - 10 µm
      - 3257.5 µm²
 
-The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists, in the worktree ``/work/wt_cap`` at commit 0d34e60. DRC, LVS and extraction were clean for both cells.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists, run by ``.ci/run`` on a clean clone at commit c206d49. DRC, LVS and extraction were clean for both cells.
 
 .. list-table::
    :header-rows: 1

@@ -60,7 +60,7 @@ Ports
 Offset estimate
 ---------------
 
-``matching.pair_estimate`` estimates the one-sigma input offset by Pelgrom's law with the kit's mismatch parameters, finger by finger as for the mirror (see ``doc/mirror.rst``). A finger of w by l at a gm/Id of g has a relative current variance v, each device averages its n fingers, and the difference of the two devices is referred to the input through gm/Id:
+``matching.pair_estimate`` estimates the one-sigma input offset by Pelgrom's law with the kit's mismatch parameters, finger by finger as for the current mirror (its page, section Matching). A finger of w by l at a gm/Id of g has a relative current variance v, each device averages its n fingers, and the difference of the two devices is referred to the input through gm/Id:
 
    σ(V\ :sub:`OS`) = √(2 v / n) / g
 
@@ -92,7 +92,7 @@ Results
 
 Two pairs are cells of ``signoff/primitives.toml``. The cells measure 16.52 µm × 6.06 µm (NMOS) and 25.90 µm × 6.76 µm (PMOS), and both are clean in DRC, LVS and extraction. The benches ``benches/primitives/diffpair_nmos.sp`` and ``diffpair_pmos.sp`` feed the source with an ideal 20 µA tail and hold both drains at one voltage (2.5 V for NMOS and 2.5 V below ``vdd`` for PMOS), with the common mode of the gates 1.5 V from the rail of the source side. One DC sweep of ``GA`` over ±1 mV gives the drain current difference at zero input and its slope, so the offset and gm come from the same mismatch draw. The offset is that difference over the slope, in mV. The bench also prints the pair's gm/Id at its operating point.
 
-The figures below are from ``signoff run signoff/primitives.toml`` in the worktree at commit e26c913.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists, run by ``.ci/run`` on a clean clone at commit c206d49.
 
 .. list-table::
    :header-rows: 1

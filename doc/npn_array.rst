@@ -79,7 +79,7 @@ Results
 
 Two arrays are signed off in ``signoff/primitives.toml``: ``npn_array_1_8_nx1`` (23.8 µm × 23.6 µm) and ``npn_array_1_8_nx2`` (29.4 µm × 23.6 µm). Both are clean in DRC, LVS and extraction. The testbench ``benches/primitives/npn_array.sp`` ties every base and collector to ``vdd`` and draws 0.28 µA from each of ``E1`` and ``E2``, which is about the core current of ``ptat_bias`` at 27 °C. ΔVBE is V(E2) − V(E1). Each temperature has its own row, with limits set before the first run from 2 % under to 5 % over kT/q ln 8.
 
-The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists in the worktree at commit 345ef5b. Every row was met.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists, run by ``.ci/run`` on a clean clone at commit c206d49. Every row was met.
 
 .. list-table::
    :header-rows: 1

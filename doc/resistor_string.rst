@@ -136,7 +136,7 @@ Results
 
 Two strings are signed off in ``signoff/primitives.toml``. Each has a bench in ``benches/primitives/`` that holds the string across the corner's supply, from ``Tn`` to ``T0`` and the grounded ring, and prints the end-to-end resistance and the error of the middle tap against n/2 segments. The limits were set before the first run. The resistance limits are the hand figures at ff_cold and at the higher of tt and ss_hot, from the kit's corner sheet resistances (rppd 234 to 286 Ω/sq, rhigh 1020 to 1700 Ω/sq) and temperature coefficients, widened by 5 %. The tap limit of ±0.1 % holds at every corner. The mismatch limits keep the estimated 3 sigma at 0.75 times the limit or less.
 
-The figures below are from ``signoff run signoff/primitives.toml`` in the worktree at commit 8ea89a2, on the extracted netlists. DRC, LVS and extraction pass for both cells.
+The figures below are from ``signoff run signoff/primitives.toml`` on the extracted netlists, run by ``.ci/run`` on a clean clone at commit c206d49. DRC, LVS and extraction pass for both cells.
 
 .. list-table::
    :header-rows: 1
