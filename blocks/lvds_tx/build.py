@@ -5,6 +5,7 @@ from pathlib import Path
 from glaprim.build import build
 
 from blocks.lvds_tx import sizing
+from blocks.lvds_tx.predriver import lvds_predriver
 from blocks.lvds_tx.stage import lvds_stage
 
 
@@ -19,6 +20,17 @@ def bench_parameters(parameters):
     return "\n".join(lines) + "\n"
 
 
+def predriver_parameters(parameters):
+    """Switch sizes and load bias for the pre-driver bench."""
+    lines = ["* written by blocks/lvds_tx/build.py from the sizing"]
+    for channel in ("p", "n"):
+        values = parameters[f"switch_{channel}"]
+        lines.append(f".param w_switch_{channel}={values['w'] * values['fingers']:.6g}u "
+                     f"l_switch_{channel}={values['l']:g}u ng_switch_{channel}={values['fingers']}")
+    lines.append(f".param tail_p_drop={sizing.LOAD_TAIL_P_DROP:g} tail_n={sizing.LOAD_TAIL_N:g}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blocks.lvds_tx.build")
     parser.add_argument("--root", default="build")
@@ -28,9 +40,10 @@ def main(argv=None):
     parameters = sizing.size(root / "sizing" / "lvds_tx")
     sizing.write(parameters, root / "sizing" / "lvds_tx.json")
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
-    cell = lvds_stage(parameters)
-    build(cell, root)
-    print(f"built {cell.name}")
+    (root / "sizing" / "lvds_predriver.param").write_text(predriver_parameters(parameters))
+    for cell in (lvds_stage(parameters), lvds_predriver(parameters)):
+        build(cell, root)
+        print(f"built {cell.name}")
     return 0
 
 

@@ -8,6 +8,8 @@ import sympy
 
 from glaprim import sim
 
+from blocks.lvds_tx import edges
+
 TAIL = 3.5e-3
 VOS = 1.25
 VOD = TAIL * 100
@@ -170,7 +172,206 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
         "device": DEVICE["n"], "w": TAIL_FINGER, "l": TAIL_L["n"], "reference_units": 1,
         "output_units": units, "current_ma": round(controlled * 1e3, 4),
         "reference_ua": round(controlled / units * 1e6, 3)}
+
+    result["predriver"] = size_predriver(result, folder / "predriver")
     return result
+
+
+# pre-driver: bias of the switch loads, edge targets at tt and the taper
+LOAD_TAIL_P_DROP = 1.3
+LOAD_TAIL_N = 0.9
+FAST_DELAY = 40e-12
+OVERLAP = 30e-12
+FANOUT = 3.0
+PRE_RATIO = 2.0
+MAX_FINGER = 2.0
+LENGTH = {"p": 0.4, "n": 0.45}
+BIT = 5e-9
+EDGE = 50e-12
+PASS_SCALES = [0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0]
+SKEW_SCALES = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6]
+
+# name, kind, input, output; the pass gate stands in for a1 so that a2 and b1 switch together
+PREDRIVER_STAGES = [
+    ("a1", "inverter", "din", "din_b"),
+    ("pass", "pass", "din", "din_d"),
+    ("a2", "inverter", "din_b", "drive_a"),
+    ("b1", "inverter", "din_d", "drive_b"),
+    ("p_outp", "inverter", "drive_a", "gp_outp"),
+    ("n_outp", "inverter", "drive_a", "gn_outp"),
+    ("p_outn", "inverter", "drive_b", "gp_outn"),
+    ("n_outn", "inverter", "drive_b", "gn_outn"),
+]
+
+
+def fingers_of(width):
+    """A total width as whole fingers of at most MAX_FINGER, each on the 50 nm grid."""
+    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+    finger = max(0.5, round(width / count / 0.05) * 0.05)
+    return {"w": round(finger, 2), "fingers": count, "total": round(finger * count, 2)}
+
+
+def switch_loads(parameters):
+    """Kit switch devices of the stage's size, as the bench loads them."""
+    loads = []
+    for gate, channel in (("gp_outp", "p"), ("gp_outn", "p"), ("gn_outp", "n"), ("gn_outn", "n")):
+        values = parameters[f"switch_{channel}"]
+        w = values["w"] * values["fingers"]
+        if channel == "p":
+            terminals = f"vout {{gate}} tail_p tail_p"
+        else:
+            terminals = f"vout {{gate}} tail_n 0"
+        loads.append((gate, terminals, f"{values['device']} w={w:g}u l={values['l']}u ng={values['fingers']}"))
+    return loads
+
+
+def load_deck(corner, parameters):
+    """Gate charge of each switch over a full swing, and the drive of 1 um devices at half supply."""
+    lines = [f"switch gate charge at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}",
+             "vout vout 0 1.25", f"vtp tail_p 0 {{vdd - {LOAD_TAIL_P_DROP}}}", f"vtn tail_n 0 {LOAD_TAIL_N}"]
+    for channel in ("p", "n"):
+        values = parameters[f"switch_{channel}"]
+        w = values["w"] * values["fingers"]
+        body = "tail_p tail_p" if channel == "p" else "tail_n 0"
+        lines += [f"vg{channel} g{channel} 0 pwl(0 0 1n 0 1.1n {{vdd}})",
+                  f"x{channel} vout g{channel} {body} {values['device']} w={w:g}u l={values['l']}u ng={values['fingers']}"]
+    lines += ["vdn dn 0 {vdd/2}", f"xdn dn vdd 0 0 {DEVICE['n']} w=10u l={LENGTH['n']}u",
+              "vdp dp 0 {vdd/2}", f"xdp dp 0 vdd vdd {DEVICE['p']} w=10u l={LENGTH['p']}u",
+              ".control", "set num_threads=1", "op",
+              "let idn = -i(vdn) / 10", 'echo "drive_n = $&idn"',
+              "let idp = i(vdp) / 10", 'echo "drive_p = $&idp"',
+              "tran 1p 2n",
+              "meas tran qp integ i(vgp) from=0.9n to=2n",
+              "meas tran qn integ i(vgn) from=0.9n to=2n",
+              'echo "charge_p = $&qp"', 'echo "charge_n = $&qn"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_deck(corner, candidates, loads, periods=1):
+    """One pre-driver of flat kit devices for each candidate, all on one din."""
+    stop = 2 * periods * BIT + 0.5e-9
+    lines = [f"pre-driver candidates at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}",
+             f"vdin din 0 pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} {BIT - EDGE:g} {2 * BIT:g})",
+             "vout vout 0 1.25", f"vtp tail_p 0 {{vdd - {LOAD_TAIL_P_DROP}}}", f"vtn tail_n 0 {LOAD_TAIL_N}"]
+    saved = ["v(vdd)", "v(din)"]
+    for k, stages in enumerate(candidates):
+        def net(name):
+            return name if name == "din" else f"c{k}_{name}"
+        for name, kind, source, drain in PREDRIVER_STAGES:
+            for channel, rail, on in (("n", "0", "vdd"), ("p", "vdd", "0")):
+                size = stages[name][channel]
+                if kind == "pass":
+                    terminals = f"{net(drain)} {on} {net(source)} {rail}"
+                else:
+                    terminals = f"{net(drain)} {net(source)} {rail} {rail}"
+                lines.append(f"x{channel}{k}_{name} {terminals} {DEVICE[channel]} "
+                             f"w={size['total']:g}u l={LENGTH[channel]}u ng={size['fingers']}")
+        for gate, terminals, model in loads:
+            lines.append(f"xload{k}_{gate} {terminals.format(gate=net(gate))} {model}")
+        saved += [f"v({net(n)})" for n in ("drive_a", "drive_b", *edges.GATES)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:g} 0 2p", f"wrdata chain.txt {' '.join(saved)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_chain(corner, candidates, loads, folder):
+    sim.run(chain_deck(corner, candidates, loads), folder)
+    columns = edges.read(Path(folder) / "chain.txt")
+    found = []
+    for k, _ in enumerate(candidates):
+        prefix = f"c{k}_"
+        renamed = {"time": columns["time"], "v(vdd)": columns["v(vdd)"], "v(din)": columns["v(din)"]}
+        for name in ("drive_a", "drive_b", *edges.GATES):
+            renamed[f"v({name})"] = columns[f"v({prefix}{name})"]
+        found.append(renamed)
+    return found
+
+
+def branch_offset(columns):
+    """Mean delay of drive_b after drive_a at their mid-supply crossings (s)."""
+    level = max(columns["v(vdd)"]) / 2
+    a = edges.crossings(columns["time"], columns["v(drive_a)"], level)
+    b = edges.crossings(columns["time"], columns["v(drive_b)"], level)
+    if len(a) != len(b) or not a:
+        raise RuntimeError("drive_a and drive_b do not switch together")
+    return sum(tb - ta for (ta, _), (tb, _) in zip(a, b)) / len(a)
+
+
+def inverter(wn, wp):
+    return {"n": fingers_of(wn), "p": fingers_of(wp)}
+
+
+def size_predriver(parameters, folder, corner_name="tt"):
+    """Tapered thick-oxide inverters from din to the four switch gates, sized at tt."""
+    corner = sim.corners()[corner_name]
+    folder = Path(folder)
+    half = corner.vdd / 2
+
+    # switch gate charge and device drive from the kit
+    figures = sim.run(load_deck(corner, parameters), folder / "loads",
+                      ["charge_p", "charge_n", "drive_n", "drive_p"])
+    load = {c: -figures[f"charge_{c}"][0] / corner.vdd for c in ("p", "n")}
+    drive = {"n": figures["drive_n"][0], "p": figures["drive_p"][0]}
+    gate_per_um = {c: load[c] / (parameters[f"switch_{c}"]["w"] * parameters[f"switch_{c}"]["fingers"])
+                   for c in ("p", "n")}
+
+    # final drivers by C V / 2 = I t; the strong side gives the fast edge
+    def width(capacitance, channel, delay):
+        return capacitance * half / (drive[channel] * delay)
+    slow = FAST_DELAY + OVERLAP
+    hand = {
+        "p_out": (width(load["p"], "n", FAST_DELAY), width(load["p"], "p", slow)),
+        "n_out": (width(load["n"], "n", slow), width(load["n"], "p", FAST_DELAY)),
+    }
+
+    # taper back from the finals' input capacitance
+    def gate_cap(wn, wp):
+        return wn * gate_per_um["n"] + wp * gate_per_um["p"]
+    finals = gate_cap(*hand["p_out"]) + gate_cap(*hand["n_out"])
+    unit = gate_cap(1.0, PRE_RATIO)
+    a2 = finals / FANOUT / unit
+    a1 = gate_cap(a2, PRE_RATIO * a2) / FANOUT / unit
+    stages = {
+        "a1": inverter(a1, PRE_RATIO * a1),
+        "a2": inverter(a2, PRE_RATIO * a2),
+        "b1": inverter(a2, PRE_RATIO * a2),
+        "p_outp": inverter(*hand["p_out"]), "p_outn": inverter(*hand["p_out"]),
+        "n_outp": inverter(*hand["n_out"]), "n_outn": inverter(*hand["n_out"]),
+    }
+    loads = switch_loads(parameters)
+
+    # kit check: the pass gate matched to a1, then the n drivers' slow pull-down against the skew
+    candidates = [{**stages, "pass": inverter(a1 * s, PRE_RATIO * a1 * s)} for s in PASS_SCALES]
+    offsets = [branch_offset(c) for c in run_chain(corner, candidates, loads, folder / "branch")]
+    choice = min(range(len(PASS_SCALES)), key=lambda k: abs(offsets[k]))
+    stages["pass"] = candidates[choice]["pass"]
+
+    wn, wp = hand["n_out"]
+    candidates = [{**stages, "n_outp": inverter(wn * s, wp), "n_outn": inverter(wn * s, wp)} for s in SKEW_SCALES]
+    found = [edges.edges(c) for c in run_chain(corner, candidates, loads, folder / "skew")]
+    skews = [max(abs(e.skew) for e in edge_list) for edge_list in found]
+    best = min(range(len(SKEW_SCALES)), key=lambda k: skews[k])
+    stages = candidates[best]
+    chosen = found[best]
+
+    return {
+        "corner": corner_name,
+        "load_ff": {c: round(v * 1e15, 2) for c, v in load.items()},
+        "drive_ua_per_um": {c: round(v * 1e6, 2) for c, v in drive.items()},
+        "hand_um": {name: {"n": round(n, 2), "p": round(p, 2)} for name, (n, p) in hand.items()},
+        "pass_scale": PASS_SCALES[choice],
+        "branch_offset_ps": {f"{s:g}": round(o * 1e12, 2) for s, o in zip(PASS_SCALES, offsets)},
+        "skew_scale": SKEW_SCALES[best],
+        "skew_sweep_ps": {f"{s:g}": round(k * 1e12, 2) for s, k in zip(SKEW_SCALES, skews)},
+        "check": {"skew_ps": round(skews[best] * 1e12, 2),
+                  "overlap_p_ps": [round(e.overlap("p") * 1e12, 2) for e in chosen],
+                  "overlap_n_ps": [round(e.overlap("n") * 1e12, 2) for e in chosen]},
+        "stages": [{"name": name, "kind": kind, "input": source, "output": drain,
+                    "n": {"device": DEVICE["n"], "l": LENGTH["n"], **stages[name]["n"]},
+                    "p": {"device": DEVICE["p"], "l": LENGTH["p"], **stages[name]["p"]}}
+                   for name, kind, source, drain in PREDRIVER_STAGES],
+    }
 
 
 def write(result, path):
