@@ -85,3 +85,16 @@ def centroid(layout, shapes):
     if not area:
         raise ValueError("no shapes to take a centroid of")
     return x / area * layout.dbu, y / area * layout.dbu
+
+
+def subckt_ports(netlist, name):
+    header = re.search(rf"^\.subckt {name} (.*)$", netlist, re.M)
+    return header.group(1).split() if header else None
+
+
+def rings_around_gates(gds_path):
+    """The number of closed rings around gates; every gate must be inside one."""
+    top_layout, top = gds.read(gds_path)
+    outside, count = gates_outside_rings(top_layout, top)
+    assert outside.is_empty()
+    return count

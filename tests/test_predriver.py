@@ -1,14 +1,11 @@
-import json
-import re
 from pathlib import Path
 
 import pytest
 
 import layout
 from glaprim import gds, sim
-from glaprim.checks import rings
 
-from blocks.lvds_tx import build, edges
+from blocks.lvds_tx import edges
 from blocks.lvds_tx.predriver import PORTS, lvds_predriver
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,10 +13,8 @@ BENCH = ROOT / "blocks/lvds_tx/benches/predriver.sp"
 
 
 @pytest.fixture(scope="module")
-def predriver(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("predriver")
-    build.main(["--root", str(folder / "build")])
-    parameters = json.loads((folder / "build/sizing/lvds_tx.json").read_text())
+def predriver(lvds_tx_build):
+    parameters, folder = lvds_tx_build
     return (parameters, lvds_predriver(parameters), folder / "build/gds/lvds_predriver.gds",
             folder / "build/spice/lvds_predriver.spice", folder)
 
@@ -38,15 +33,11 @@ def test_ports(predriver):
         assert layout.port_on_metal(top_layout, top, port), port.name
     for name in ("gp_outp", "gp_outn", "gn_outp", "gn_outn"):
         assert cell.port(name).layer in ("metal2", "metal3", "metal4", "metal5")
-    header = re.search(r"^\.subckt lvds_predriver (.*)$", netlist.read_text(), re.M)
-    assert header.group(1).split() == PORTS
+    assert layout.subckt_ports(netlist.read_text(), "lvds_predriver") == PORTS
 
 
 def test_every_gate_in_a_ring(predriver):
-    top_layout, top = gds.read(predriver[2])
-    outside, count = rings.gates_outside_rings(top_layout, top)
-    assert outside.is_empty()
-    assert count == 2
+    assert layout.rings_around_gates(predriver[2]) == 2
 
 
 def test_no_multiplier_on_project_cells(predriver):

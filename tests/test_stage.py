@@ -1,4 +1,3 @@
-import json
 import re
 from pathlib import Path
 
@@ -6,9 +5,8 @@ import pytest
 
 import layout
 from glaprim import gds, sim
-from glaprim.checks import rings
 
-from blocks.lvds_tx import build, sizing
+from blocks.lvds_tx import sizing
 from blocks.lvds_tx.stage import PORTS, lvds_stage
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,11 +14,8 @@ TAIL_NETS = ["outp", "outn", "tail_p", "tail_n", "vdd", "vss"]
 
 
 @pytest.fixture(scope="module")
-def stage(tmp_path_factory):
-    """The block's own build into a folder of the test's, laid out as under the project root."""
-    folder = tmp_path_factory.mktemp("stage")
-    build.main(["--root", str(folder / "build")])
-    parameters = json.loads((folder / "build/sizing/lvds_tx.json").read_text())
+def stage(lvds_tx_build):
+    parameters, folder = lvds_tx_build
     return (parameters, lvds_stage(parameters), folder / "build/gds/lvds_stage.gds",
             folder / "build/spice/lvds_stage.spice", folder)
 
@@ -51,15 +46,11 @@ def test_ports_and_wires(stage):
         port = cell.port(name)
         assert port.layer in ("metal2", "metal3", "metal4", "metal5")
         assert min(port.rect.width, port.rect.height) >= 2.0 - 1e-9, name
-    header = re.search(r"^\.subckt lvds_stage (.*)$", netlist.read_text(), re.M)
-    assert header.group(1).split() == PORTS
+    assert layout.subckt_ports(netlist.read_text(), "lvds_stage") == PORTS
 
 
 def test_every_gate_in_a_ring(stage):
-    top_layout, top = gds.read(stage[2])
-    outside, count = rings.gates_outside_rings(top_layout, top)
-    assert outside.is_empty()
-    assert count == 5
+    assert layout.rings_around_gates(stage[2]) == 5
 
 
 def test_no_multiplier_on_project_cells(stage):
