@@ -2,9 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
+from glaprim import sim
 from glaprim.build import build
 
 from blocks.lvds_tx import sizing
+from blocks.lvds_tx.reference import bench_parameters as reference_parameters, lvds_ref
 from blocks.lvds_tx.stage import lvds_stage
 
 
@@ -28,9 +30,10 @@ def main(argv=None):
     parameters = sizing.size(root / "sizing" / "lvds_tx")
     sizing.write(parameters, root / "sizing" / "lvds_tx.json")
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
-    cell = lvds_stage(parameters)
-    build(cell, root)
-    print(f"built {cell.name}")
+    (root / "sizing" / "lvds_ref.param").write_text(reference_parameters(parameters, sim.corners()))
+    for cell in (lvds_stage(parameters), lvds_ref(parameters)):
+        build(cell, root)
+        print(f"built {cell.name}")
     return 0
 
 

@@ -8,6 +8,8 @@ import sympy
 
 from glaprim import sim
 
+from blocks.ptat_bias import sizing as ptat_sizing
+
 TAIL = 3.5e-3
 VOS = 1.25
 VOD = TAIL * 100
@@ -26,6 +28,25 @@ SWEEP_UNITS = range(2, 81, 2)
 
 DEVICE = {"p": "sg13_hv_pmos", "n": "sg13_hv_nmos"}
 FIT_CURRENTS = (50e-6, 200e-6)
+
+# reference chain
+CMFB_BIAS = 25e-6
+VCM_REF = 1.25
+SET_CURRENT = CMFB_BIAS
+SET_SEGMENTS = range(6, 25)
+RATIO_TOLERANCE = 0.002
+RPPD_WIDTH = 1.0
+RPPD_FIT_LENGTHS = (5.0, 20.0)
+REFERENCE_UNITS = (1, 2, 3)
+MIRROR_L = {"p": 2.0, "n": 4.0}
+MIRROR_FINGER = {"p": 2.5, "n": 2.0}
+OPAMP_L = {"pair": 4.0, "load": 2.0}
+OPAMP_FINGER = 2.0
+# the opamp's bias string is the library's rhigh string, six 20 um segments
+BIAS_STRING = (0.5, 20.0, 6, "rhigh")
+BIAS_UNITS = {"tail": 1, "stage": 2}
+FOLLOWER = {"w": 2.0, "l": 1.0, "fingers": 6}
+COMPENSATION_SIDE = 10.0
 
 
 def fit_deck(corner):
@@ -170,6 +191,103 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
         "device": DEVICE["n"], "w": TAIL_FINGER, "l": TAIL_L["n"], "reference_units": 1,
         "output_units": units, "current_ma": round(controlled * 1e3, 4),
         "reference_ua": round(controlled / units * 1e6, 3)}
+    result["reference"] = size_reference(result, folder)
+    return result
+
+
+def rppd_deck(corner):
+    """One rppd segment of each fit length, at 1 V."""
+    lines = [f"rppd segment fit at {corner.name}", sim.header(corner)]
+    for k, length in enumerate(RPPD_FIT_LENGTHS):
+        lines += [f"v{k} a{k} 0 1", f"xr{k} a{k} 0 0 rppd w={RPPD_WIDTH:g}u l={length:g}u"]
+    lines += [".control", "op"]
+    for k, _ in enumerate(RPPD_FIT_LENGTHS):
+        lines += [f"let r{k} = -1 / i(v{k})", f'echo "resistance = $&r{k}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def resistor_counts(ratio, counts=SET_SEGMENTS, tolerance=RATIO_TOLERANCE):
+    """The fewest Rset segments whose nearest whole Rref count gives the ratio within tolerance."""
+    if not ratio > 0:
+        raise ValueError(f"Rref / Rset must be positive, not {ratio}")
+    for count in counts:
+        other = round(ratio * count)
+        if other and abs(other / count / ratio - 1) <= tolerance:
+            return count, other
+    raise RuntimeError(f"no count of Rset segments gives Rref / Rset = {ratio:.4f} within {tolerance:.1%}")
+
+
+def mirror_units(unit_current, target, references=REFERENCE_UNITS):
+    """Reference and output units whose ratio brings unit_current closest to target.
+
+    Ties go to the fewer reference units."""
+    if not unit_current > 0 or not target > 0:
+        raise ValueError(f"currents must be positive, not {unit_current} and {target}")
+    best = None
+    for reference in references:
+        output = max(1, round(target / unit_current * reference))
+        error = output / reference * unit_current / target - 1
+        if best is None or abs(error) < abs(best[2]) - 1e-12:
+            best = (reference, output, error)
+    return best
+
+
+def size_reference(stage, folder="build/sizing/lvds_tx"):
+    """The reference chain: Rset and Rref from vbg, the mirror ratios, the opamp and its compensation."""
+    folder = Path(folder)
+    bias = ptat_sizing.size(folder / "ptat_bias")
+    vbg = bias["vbg_v"]["tt"]
+    result = {"vbg_v": bias["vbg_v"], "set_current_ua": SET_CURRENT * 1e6, "vcm_ref_v": VCM_REF}
+
+    # Rset and Rref in one rppd string, the tap between them on ground
+    rset = vbg / SET_CURRENT
+    ratio = VCM_REF / vbg
+    set_count, ref_count = resistor_counts(ratio)
+    corner = sim.corners()["tt"]
+    resistances = sim.run(rppd_deck(corner), folder / "rppd", ["resistance"])["resistance"]
+    fit = ptat_sizing.line_fit(list(zip(RPPD_FIT_LENGTHS, resistances)))
+    length = ptat_sizing.segment_length(fit, rset / set_count)
+    result["resistors"] = {
+        "rset_kohm": round(rset / 1e3, 3), "rref_over_rset": round(ratio, 4),
+        "set_segments": set_count, "ref_segments": ref_count, "width_um": RPPD_WIDTH, "length_um": length,
+        "drawn_ratio": round(ref_count / set_count, 4),
+        "vcm_ref_hand_v": round(vbg * ref_count / set_count, 4),
+        "fit": {"head_ohm": round(fit[0], 1), "ohm_per_um": round(fit[1], 2)}}
+
+    # pmos mirror from the follower's drain, nmos mirror for the sinks
+    fixed_target = stage["sink_fixed"]["reference_ua"] * 1e-6
+    source_target = stage["source"]["reference_ua"] * 1e-6
+    p_reference, fixed_units, fixed_error = mirror_units(SET_CURRENT, fixed_target)
+    n_reference, source_units, source_error = mirror_units(SET_CURRENT, source_target)
+    p_unit = SET_CURRENT / p_reference
+    n_unit = SET_CURRENT / n_reference
+    result["pmos_mirror"] = {
+        "device": DEVICE["p"], "w": MIRROR_FINGER["p"], "l": MIRROR_L["p"], "reference_units": p_reference,
+        "vcm_ref_units": p_reference, "sink_feed_units": p_reference, "fixed_units": fixed_units}
+    result["nmos_mirror"] = {
+        "device": DEVICE["n"], "w": MIRROR_FINGER["n"], "l": MIRROR_L["n"], "reference_units": n_reference,
+        "source_units": source_units, "cmfb_units": n_reference}
+    result["references"] = {
+        "source_ua": round(source_units * n_unit * 1e6, 3), "source_target_ua": source_target * 1e6,
+        "source_error_pct": round(source_error * 100, 2),
+        "fixed_ua": round(fixed_units * p_unit * 1e6, 3), "fixed_target_ua": fixed_target * 1e6,
+        "fixed_error_pct": round(fixed_error * 100, 2), "cmfb_ua": CMFB_BIAS * 1e6}
+
+    # two-stage opamp on an rhigh bias string
+    w, l, count, kind = BIAS_STRING
+    result["opamp"] = {
+        "bias_string": {"w": w, "l": l, "segments": count, "resistor": kind},
+        "bias_mirror": {"device": DEVICE["p"], "w": OPAMP_FINGER, "l": OPAMP_L["load"], "reference_units": 1,
+                        "tail_units": BIAS_UNITS["tail"], "stage_units": BIAS_UNITS["stage"]},
+        "pair": {"device": DEVICE["p"], "w": OPAMP_FINGER, "l": OPAMP_L["pair"], "units": 2},
+        "load": {"device": DEVICE["n"], "w": OPAMP_FINGER, "l": OPAMP_L["load"], "reference_units": 1,
+                 "output_units": 1},
+        # the second stage runs at the load's current density, so the first stage sees no systematic offset
+        "gain": {"device": DEVICE["n"], "w": OPAMP_FINGER, "l": OPAMP_L["load"],
+                 "fingers": 2 * BIAS_UNITS["stage"] * 2},
+        "follower": {"device": DEVICE["n"], **FOLLOWER},
+        "compensation": {"side_um": COMPENSATION_SIDE}}
     return result
 
 
