@@ -40,13 +40,13 @@ RPPD_FIT_LENGTHS = (5.0, 20.0)
 REFERENCE_UNITS = (1, 2, 3)
 MIRROR_L = {"p": 2.0, "n": 4.0}
 MIRROR_FINGER = {"p": 2.5, "n": 2.0}
-OPAMP_L = {"pair": 4.0, "load": 2.0}
+OPAMP_L = {"pair": 4.0, "load": 4.0, "bias": 2.0}
 OPAMP_FINGER = 2.0
 # the opamp's bias string is the library's rhigh string, six 20 um segments
 BIAS_STRING = (0.5, 20.0, 6, "rhigh")
 BIAS_UNITS = {"tail": 1, "stage": 2}
 FOLLOWER = {"w": 2.0, "l": 1.0, "fingers": 6}
-COMPENSATION_SIDE = 10.0
+COMPENSATION_SIDE = 12.0
 
 
 def fit_deck(corner):
@@ -278,7 +278,7 @@ def size_reference(stage, folder="build/sizing/lvds_tx"):
     w, l, count, kind = BIAS_STRING
     result["opamp"] = {
         "bias_string": {"w": w, "l": l, "segments": count, "resistor": kind},
-        "bias_mirror": {"device": DEVICE["p"], "w": OPAMP_FINGER, "l": OPAMP_L["load"], "reference_units": 1,
+        "bias_mirror": {"device": DEVICE["p"], "w": OPAMP_FINGER, "l": OPAMP_L["bias"], "reference_units": 1,
                         "tail_units": BIAS_UNITS["tail"], "stage_units": BIAS_UNITS["stage"]},
         "pair": {"device": DEVICE["p"], "w": OPAMP_FINGER, "l": OPAMP_L["pair"], "units": 2},
         "load": {"device": DEVICE["n"], "w": OPAMP_FINGER, "l": OPAMP_L["load"], "reference_units": 1,
