@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ import sympy
 from glaprim import sim
 
 from blocks.ptat_bias import sizing as ptat_sizing
+from blocks.records import write
 
 TAIL = 3.5e-3
 VOS = 1.25
@@ -195,18 +195,6 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
     return result
 
 
-def rppd_deck(corner):
-    """One rppd segment of each fit length, at 1 V."""
-    lines = [f"rppd segment fit at {corner.name}", sim.header(corner)]
-    for k, length in enumerate(RPPD_FIT_LENGTHS):
-        lines += [f"v{k} a{k} 0 1", f"xr{k} a{k} 0 0 rppd w={RPPD_WIDTH:g}u l={length:g}u"]
-    lines += [".control", "op"]
-    for k, _ in enumerate(RPPD_FIT_LENGTHS):
-        lines += [f"let r{k} = -1 / i(v{k})", f'echo "resistance = $&r{k}"']
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def resistor_counts(ratio, counts=SET_SEGMENTS, tolerance=RATIO_TOLERANCE):
     """The fewest Rset segments whose nearest whole Rref count gives the ratio within tolerance."""
     if not ratio > 0:
@@ -245,7 +233,7 @@ def size_reference(stage, folder="build/sizing/lvds_tx"):
     ratio = VCM_REF / vbg
     set_count, ref_count = resistor_counts(ratio)
     corner = sim.corners()["tt"]
-    resistances = sim.run(rppd_deck(corner), folder / "rppd", ["resistance"])["resistance"]
+    resistances = sim.run(ptat_sizing.resistor_deck(corner, "rppd", RPPD_WIDTH, RPPD_FIT_LENGTHS), folder / "rppd", ["resistance"])["resistance"]
     fit = ptat_sizing.line_fit(list(zip(RPPD_FIT_LENGTHS, resistances)))
     length = ptat_sizing.segment_length(fit, rset / set_count)
     result["resistors"] = {
@@ -289,12 +277,6 @@ def size_reference(stage, folder="build/sizing/lvds_tx"):
         "follower": {"device": DEVICE["n"], **FOLLOWER},
         "compensation": {"side_um": COMPENSATION_SIDE}}
     return result
-
-
-def write(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1) + "\n")
 
 
 def main(argv=None):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 from glaprim import sim
 
+from blocks.records import write
+
 IPTAT = 0.28e-6
 RATIO = 8
 # vptat at 27 C; it spans about 0.4 to 0.7 V over -40 to 125 C
@@ -50,13 +52,13 @@ def dvbe_deck(corner):
     return "\n".join(lines)
 
 
-def resistor_deck(corner):
+def resistor_deck(corner, resistor=RESISTOR, width=WIDTH, lengths=FIT_LENGTHS):
     """One segment of each fit length, at 1 V."""
-    lines = [f"{RESISTOR} segment fit, {corner.name}", sim.header(corner)]
-    for k, length in enumerate(FIT_LENGTHS):
-        lines += [f"v{k} a{k} 0 1", segment(f"r{k}", f"a{k}", "0", length)]
+    lines = [f"{resistor} segment fit, {corner.name}", sim.header(corner)]
+    for k, length in enumerate(lengths):
+        lines += [f"v{k} a{k} 0 1", f"xr{k} a{k} 0 0 {resistor} w={width:g}u l={length:g}u"]
     lines += [".control", "op"]
-    for k, _ in enumerate(FIT_LENGTHS):
+    for k, _ in enumerate(lengths):
         lines += [f"let r{k} = -1 / i(v{k})", f'echo "resistance = $&r{k}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -236,12 +238,6 @@ def load(path="build/sizing/ptat_bias.json"):
         raise ValueError(f"{path} holds no vbg_v")
     check_vbg(result["vbg_v"])
     return result
-
-
-def write(result, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1) + "\n")
 
 
 def main(argv=None):
