@@ -2,10 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
+from glaprim import sim
 from glaprim.build import build
 
 from blocks.lvds_tx import sizing
 from blocks.lvds_tx.predriver import lvds_predriver
+from blocks.lvds_tx.reference import bench_parameters as reference_parameters, lvds_ref
 from blocks.lvds_tx.stage import lvds_stage
 
 
@@ -41,7 +43,8 @@ def main(argv=None):
     sizing.write(parameters, root / "sizing" / "lvds_tx.json")
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
     (root / "sizing" / "lvds_predriver.param").write_text(predriver_parameters(parameters))
-    for cell in (lvds_stage(parameters), lvds_predriver(parameters)):
+    (root / "sizing" / "lvds_ref.param").write_text(reference_parameters(parameters, sim.corners()))
+    for cell in (lvds_stage(parameters), lvds_predriver(parameters), lvds_ref(parameters)):
         build(cell, root)
         print(f"built {cell.name}")
     return 0
