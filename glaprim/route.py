@@ -46,3 +46,14 @@ def via_row(cell, x0, x1, y, low, high, pitch=PITCH):
             x = start + k * pitch
             cell.paint(CUTS[metal], Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
+
+
+def top_via(cell, x, y):
+    """A TopVia1 from Metal5 up to TopMetal1, with pads of TopMetal1's minimum width on both."""
+    size = snap(kit.rule("TV1_a") + 2 * kit.rule("TV1_c"))
+    half = snap(max(kit.rule("TM1_a"), kit.rule("TV1_a") + 2 * kit.rule("TV1_d")) / 2)
+    pad = Rect(x - half, y - half, x + half, y + half)
+    cell.paint("metal5", pad)
+    cell.paint("metal6", pad)
+    cell.paint("via5", Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+    return pad

@@ -5,6 +5,7 @@ from pathlib import Path
 from glaprim.build import build
 
 from blocks.lvds_tx import sizing
+from blocks.lvds_tx.cmfb import lvds_cmamp
 from blocks.lvds_tx.stage import lvds_stage
 
 
@@ -28,9 +29,9 @@ def main(argv=None):
     parameters = sizing.size(root / "sizing" / "lvds_tx")
     sizing.write(parameters, root / "sizing" / "lvds_tx.json")
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
-    cell = lvds_stage(parameters)
-    build(cell, root)
-    print(f"built {cell.name}")
+    for cell in (lvds_stage(parameters), lvds_cmamp(parameters)):
+        build(cell, root)
+        print(f"built {cell.name}")
     return 0
 
 

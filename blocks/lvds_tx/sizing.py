@@ -6,7 +6,7 @@ from pathlib import Path
 
 import sympy
 
-from glaprim import sim
+from glaprim import matching, sim
 
 TAIL = 3.5e-3
 VOS = 1.25
@@ -170,7 +170,148 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
         "device": DEVICE["n"], "w": TAIL_FINGER, "l": TAIL_L["n"], "reference_units": 1,
         "output_units": units, "current_ma": round(controlled * 1e3, 4),
         "reference_ua": round(controlled / units * 1e6, 3)}
+
+    result["cmfb"] = size_cmfb(result, folder / "cmfb")
     return result
+
+
+# common-mode amplifier
+CMFB_BIAS = 25e-6
+CMFB_TAIL_RATIO = 32
+CMFB_PAIR = ("sg13_hv_pmos", 1.2, 4.0, 2)
+CMFB_LOAD = ("sg13_hv_nmos", 1.2, 4.0, 2)
+CMFB_BIAS_UNIT = (1.2, 0.5)
+CMFB_DRIVE = ("sg13_hv_nmos", 2.0, 1.0, 4)
+CMFB_MIRROR = ("sg13_hv_pmos", 2.0, 0.5, 1, 4)
+CMFB_SENSE = (1.0, 9.5, 4)
+CMFB_SEGMENT = (0.5, 15.0)
+CMFB_DRIVE_DROP = 0.33
+CMFB_CAP_SIDE = 30.0
+# the line stands in as 60 pF on each output, so 120 pF for the common mode
+LINE_CM = 120e-12
+# crossover at most half the line pole, so the bare-pad loop stays under 0 dB above the zero
+CROSSOVER_SHARE = 0.5
+
+
+def rppd_segment(width, length, sheet=260.0, end=35.0, width_gain=0.012):
+    """Resistance of one rppd segment at tt from the kit model's sheet and end resistance (ohm)."""
+    return sheet * length / (width + width_gain) + 2 * end
+
+
+def mim_unit(side, area=1.5e-15, perimeter=0.19e-15):
+    """Capacitance of one square cap_cmim unit (F), with Magic's area and perimeter figures."""
+    return area * side * side + perimeter * 4 * side
+
+
+def output_conductance_deck(corner, stage):
+    """Tail source and both sink parts at the stage's drain voltages, for the common-mode output resistance."""
+    lines = [f"tail output conductance at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}"]
+    parts = [("source", "p", VOS + VOD / 2), ("sink_fixed", "n", VOS - VOD / 2),
+             ("sink_control", "n", VOS - VOD / 2)]
+    for part, channel, level in parts:
+        values = stage[part]
+        device = values["device"]
+        reference = values["current_ma"] * 1e-3 / values["output_units"]
+        headroom = stage[f"switch_{channel}"]["headroom_v"]
+        unit = f"l={values['l']}u"
+        w_out = 2 * values["w"] * values["output_units"]
+        if channel == "p":
+            lines += [f"ir_{part} r_{part} 0 {reference:.6g}",
+                      f"xr_{part} r_{part} r_{part} vdd vdd {device} w={2 * values['w']:g}u {unit} ng=2",
+                      f"vo_{part} o_{part} 0 {{vdd - {headroom:.4f}}}",
+                      f"xo_{part} o_{part} r_{part} vdd vdd {device} w={w_out:g}u {unit} ng={2 * values['output_units']}"]
+        else:
+            lines += [f"ir_{part} vdd r_{part} {reference:.6g}",
+                      f"xr_{part} r_{part} r_{part} 0 0 {device} w={2 * values['w']:g}u {unit} ng=2",
+                      f"vo_{part} o_{part} 0 {headroom:.4f}",
+                      f"xo_{part} o_{part} r_{part} 0 0 {device} w={w_out:g}u {unit} ng={2 * values['output_units']}"]
+    lines += [".control", "op"]
+    for part, channel, _ in parts:
+        lines += [f"let g_{part} = @n.xo_{part}.n{stage[part]['device']}[gds]", f'echo "gds = $&g_{part}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def size_cmfb(stage, folder="build/sizing/lvds_tx/cmfb", corner_name="tt"):
+    """Hand sizing of the common-mode amplifier around the stage's controlled sink."""
+    corner = sim.corners()[corner_name]
+    folder = Path(folder)
+    control = stage["sink_control"]
+    sink_ratio = control["output_units"] / control["reference_units"]
+    nominal = control["reference_ua"] * 1e-6
+    tail = CMFB_BIAS / CMFB_TAIL_RATIO
+    mirror_device, mirror_w, mirror_l, mirror_reference, mirror_output = CMFB_MIRROR
+    mirror_ratio = mirror_output / mirror_reference
+    drive_current = nominal / mirror_ratio
+
+    # transconductances from the kit at the operating currents
+    pair_device, pair_w, pair_l, pair_units = CMFB_PAIR
+    gm_over_id_pair = matching.gm_over_id(pair_device, [(pair_w, pair_l, 2 * pair_units)], tail / 2,
+                                          folder / "pair", corner)[0]
+    drive_device, drive_w, drive_l, drive_fingers = CMFB_DRIVE
+    gm_over_id_drive = matching.gm_over_id(drive_device, [(drive_w, drive_l, drive_fingers)], drive_current,
+                                           folder / "drive", corner)[0]
+    gm_pair = gm_over_id_pair * tail / 2
+    gm_drive = gm_over_id_drive * drive_current
+
+    # common-mode output resistance of the stage, the tails in parallel
+    conductances = sim.run(output_conductance_deck(corner, stage), folder / "output", ["gds"])["gds"]
+    output_resistance = 1 / sum(conductances)
+
+    # source degeneration of the drive device, in whole segments
+    segment = rppd_segment(*CMFB_SEGMENT)
+    degeneration = max(1, round(CMFB_DRIVE_DROP / drive_current / segment))
+    transconductance = sink_ratio * mirror_ratio / (degeneration * segment + 1 / gm_drive)
+
+    # compensation: crossover at a share of the line pole, zero on the line pole
+    loop = gm_pair * transconductance * output_resistance
+    line_pole = 1 / (2 * math.pi * output_resistance * LINE_CM)
+    unit = mim_unit(CMFB_CAP_SIDE)
+    units = math.ceil(loop / (2 * math.pi * CROSSOVER_SHARE * line_pole) / unit)
+    capacitance = units * unit
+    zero = max(1, round(output_resistance * LINE_CM / capacitance / segment))
+    crossover = loop / (2 * math.pi * capacitance)
+
+    # offset: the pair and its load, each by Pelgrom's law at the kit's gm/Id
+    load_device, load_w, load_l, load_units = CMFB_LOAD
+    gm_over_id_load = matching.gm_over_id(load_device, [(load_w, load_l, 2 * load_units)], tail / 2,
+                                          folder / "load", corner)[0]
+    pair_sigma = matching.offset_sigma_mv(matching.kit_mismatch(pair_device), pair_w, pair_l,
+                                          2 * pair_units, gm_over_id_pair)
+    load_pct = matching.ratio_sigma_pct(matching.kit_mismatch(load_device), load_w, load_l,
+                                        2 * load_units, 2 * load_units, gm_over_id_load)
+    load_sigma = load_pct / 100 / gm_over_id_pair * 1000
+    sigma = math.hypot(pair_sigma, load_sigma)
+
+    return {
+        "corner": corner_name, "bias_ua": CMFB_BIAS * 1e6, "tail_ua": round(tail * 1e6, 4),
+        "bias": {"device": pair_device, "w": CMFB_BIAS_UNIT[0], "l": CMFB_BIAS_UNIT[1],
+                 "reference_units": CMFB_TAIL_RATIO, "output_units": 1},
+        "pair": {"device": pair_device, "w": pair_w, "l": pair_l, "units": pair_units,
+                 "gm_over_id": round(gm_over_id_pair, 3), "gm_us": round(gm_pair * 1e6, 4)},
+        "load": {"device": load_device, "w": load_w, "l": load_l, "reference_units": load_units,
+                 "output_units": load_units, "gm_over_id": round(gm_over_id_load, 3)},
+        "drive": {"device": drive_device, "w": drive_w, "l": drive_l, "fingers": drive_fingers,
+                  "current_ua": round(drive_current * 1e6, 4), "gm_over_id": round(gm_over_id_drive, 3)},
+        "mirror": {"device": mirror_device, "w": mirror_w, "l": mirror_l,
+                   "reference_units": mirror_reference, "output_units": mirror_output},
+        "sense": {"width": CMFB_SENSE[0], "length": CMFB_SENSE[1], "segments": CMFB_SENSE[2],
+                  "kohm": round(CMFB_SENSE[2] * rppd_segment(*CMFB_SENSE[:2]) / 1000, 3)},
+        "segment": {"width": CMFB_SEGMENT[0], "length": CMFB_SEGMENT[1], "kohm": round(segment / 1000, 4)},
+        "degeneration_segments": degeneration, "zero_segments": zero,
+        "cap": {"side": CMFB_CAP_SIDE, "units": units, "pf": round(capacitance * 1e12, 4)},
+        "hand": {
+            "output_resistance_kohm": round(output_resistance / 1000, 4),
+            "transconductance_ms": round(transconductance * 1e3, 4),
+            "loop_us": round(loop * 1e6, 4),
+            "line_pole_khz": round(line_pole / 1e3, 2),
+            "crossover_khz": round(crossover / 1e3, 2),
+            "zero_khz": round(1 / (2 * math.pi * zero * segment * capacitance) / 1e3, 2),
+            "bare_flat_gain": round(loop * zero * segment, 4),
+            "ugf_khz": round(gm_pair / (2 * math.pi * capacitance) / 1e3, 2),
+            "offset_sigma_mv": round(sigma, 4), "pair_sigma_mv": round(pair_sigma, 4),
+            "load_sigma_mv": round(load_sigma, 4)},
+    }
 
 
 def write(result, path):
@@ -188,6 +329,7 @@ def main(argv=None):
     for part in ("switch_p", "switch_n", "source", "sink_fixed", "sink_control"):
         values = {k: v for k, v in result[part].items() if k != "sweep"}
         print(part, values)
+    print("cmfb", result["cmfb"])
     return 0
 
 
