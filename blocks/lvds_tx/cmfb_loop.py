@@ -1,0 +1,98 @@
+import argparse
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from glaprim import loop, sim
+
+LOADS = {"bare": "0.5p", "line": "60p"}
+VCM_REF = 1.25
+BIAS = 25e-6
+WORKERS = 3
+SWEEP = "ac dec 20 10 1g"
+# the operating point must be the regulated one before a margin means anything
+VOS_WINDOW = (1.2, 1.3)
+
+
+def study_deck(corner, load, stage, cmamp, parameters):
+    """The stage and the amplifier from their rendered schematics, the loop broken at the pair's sensing gate."""
+    broken, _ = loop.break_loop(Path(cmamp).read_text(), "lvds_cmamp", "Xpair", 3)
+    body = f"""
+.include {Path(parameters).resolve()}
+vsup vdd 0 {{vdd}}
+vgpp gp_outp 0 0
+vgpn gp_outn 0 {{vdd}}
+vgnp gn_outp 0 0
+vgnn gn_outn 0 {{vdd}}
+isource ref_source 0 {{iref_source}}
+ifixed vdd ref_fixed {{iref_fixed}}
+vref vcm_ref 0 {VCM_REF}
+ibias ibias 0 {BIAS:g}
+rload outp outn 100
+cloadp outp 0 {load}
+cloadn outn 0 {load}
+vcontrol ref_control ref_stage 0
+xstage outp outn gp_outp gp_outn gn_outp gn_outn ref_source ref_fixed ref_stage tail_p tail_n vdd 0 lvds_stage
+xcmamp outp outn vcm_ref ibias ref_control vdd 0 lvds_cmamp
+* from all zeros the first Newton step finds a singular rppd node at ss_hot, so start the amplifier output near its level
+.nodeset v(xcmamp.ctrl)=1.2
+.control
+set num_threads=1
+op
+let vos = (v(outp) + v(outn)) / 2
+let control = i(vcontrol) * 1e6
+echo "vos_v = $&vos"
+echo "control_ua = $&control"
+{SWEEP}
+let t = -v(xcmamp.cm) / v(xcmamp.loop_in)
+wrdata loop.txt t
+.endc
+.end
+"""
+    return (f"cmfb loop gain at {corner.name}, {load} per output\n{sim.header(corner)}\n"
+            f"{Path(stage).read_text()}\n{broken}{body}")
+
+
+def run_case(corner, name, root):
+    folder = Path(root) / "loop" / f"{corner.name}_{name}"
+    deck = study_deck(corner, LOADS[name], Path(root) / "spice/lvds_stage.spice",
+                      Path(root) / "spice/lvds_cmamp.spice", Path(root) / "sizing/lvds_stage.param")
+    point = sim.run(deck, folder, ["vos_v", "control_ua"])
+    vos = point["vos_v"][0]
+    if not VOS_WINDOW[0] <= vos <= VOS_WINDOW[1]:
+        raise RuntimeError(f"{corner.name} {name}: VOS {vos:.3f} V is outside {VOS_WINDOW}; the loop is not regulating")
+    result = loop.margin(*loop.read_gain(folder / "loop.txt"))
+    return {"corner": corner.name, "load": name, "phase_margin_deg": round(result.phase_deg, 2),
+            "crossover_khz": round(result.crossover_hz / 1e3, 2), "vos_v": round(vos, 4),
+            "control_ua": round(point["control_ua"][0], 2)}
+
+
+def study(root="build", corners=None):
+    chosen = sim.corners()
+    cases = [(chosen[c], name) for c in (corners or chosen) for name in LOADS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda case: run_case(*case, root), cases))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="blocks.lvds_tx.cmfb_loop")
+    parser.add_argument("--root", default="build")
+    parser.add_argument("--corner", nargs="+")
+    args = parser.parse_args(argv)
+    rows = study(args.root, args.corner)
+    sizing = json.loads((Path(args.root) / "sizing/lvds_tx.json").read_text())["cmfb"]
+    record = {"cap_pf": sizing["cap"]["pf"], "zero_segments": sizing["zero_segments"],
+              "degeneration_segments": sizing["degeneration_segments"], "rows": rows}
+    (Path(args.root) / "loop" / "cmfb.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"C {record['cap_pf']} pF, zero {record['zero_segments']} segments")
+    print("corner   load  margin (deg)  crossover (kHz)  VOS (V)  control (uA)")
+    for row in rows:
+        print(f"{row['corner']:8} {row['load']:5} {row['phase_margin_deg']:12.1f} {row['crossover_khz']:16.1f}"
+              f" {row['vos_v']:8.4f} {row['control_ua']:13.1f}")
+    failed = [row for row in rows if row["phase_margin_deg"] < 45]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
