@@ -38,11 +38,11 @@ echo "ugf_khz = $&ugf"
 * output range: the ends of a 15 % mismatch between tail source and sink
 alter vtarget dc = 162u
 op
-let high = (v(cm) - v(vcm_ref)) * 1000 - offset
+let high = (v(cm) - v(vcm_ref)) * 1000 - op1.offset
 echo "shift_high_mv = $&high"
 alter vtarget dc = 13u
 op
-let low = (v(cm) - v(vcm_ref)) * 1000 - offset
+let low = (v(cm) - v(vcm_ref)) * 1000 - op1.offset
 echo "shift_low_mv = $&low"
 .endc
 .end
