@@ -6,8 +6,8 @@ from pathlib import Path
 
 # the break: a large inductor closes the loop for the operating point and opens it for ac,
 # a large capacitor carries the test signal into the driven side
-BREAK_INDUCTANCE = 1e9
-BREAK_CAPACITANCE = 1.0
+BREAK_INDUCTANCE = 1e6
+BREAK_CAPACITANCE = 1e-3
 
 
 @dataclass

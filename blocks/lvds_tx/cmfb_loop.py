@@ -13,6 +13,7 @@ WORKERS = 3
 SWEEP = "ac dec 20 10 1g"
 # the operating point must be the regulated one before a margin means anything
 VOS_WINDOW = (1.2, 1.3)
+LEAST_MARGIN = 45.0
 
 
 def study_deck(corner, load, stage, cmamp, parameters):
@@ -54,14 +55,23 @@ wrdata loop.txt t
             f"{Path(stage).read_text()}\n{broken}{body}")
 
 
+def regulated(vos):
+    if not VOS_WINDOW[0] <= vos <= VOS_WINDOW[1]:
+        raise RuntimeError(f"VOS {vos:.4f} V is outside {VOS_WINDOW[0]} to {VOS_WINDOW[1]} V; the loop is not regulating")
+    return vos
+
+
+def short(rows):
+    """The rows whose phase margin is under the least allowed."""
+    return [row for row in rows if not row["phase_margin_deg"] >= LEAST_MARGIN]
+
+
 def run_case(corner, name, root):
     folder = Path(root) / "loop" / f"{corner.name}_{name}"
     deck = study_deck(corner, LOADS[name], Path(root) / "spice/lvds_stage.spice",
                       Path(root) / "spice/lvds_cmamp.spice", Path(root) / "sizing/lvds_stage.param")
     point = sim.run(deck, folder, ["vos_v", "control_ua"])
-    vos = point["vos_v"][0]
-    if not VOS_WINDOW[0] <= vos <= VOS_WINDOW[1]:
-        raise RuntimeError(f"{corner.name} {name}: VOS {vos:.3f} V is outside {VOS_WINDOW}; the loop is not regulating")
+    vos = regulated(point["vos_v"][0])
     result = loop.margin(*loop.read_gain(folder / "loop.txt"))
     return {"corner": corner.name, "load": name, "phase_margin_deg": round(result.phase_deg, 2),
             "crossover_khz": round(result.crossover_hz / 1e3, 2), "vos_v": round(vos, 4),
@@ -90,8 +100,7 @@ def main(argv=None):
     for row in rows:
         print(f"{row['corner']:8} {row['load']:5} {row['phase_margin_deg']:12.1f} {row['crossover_khz']:16.1f}"
               f" {row['vos_v']:8.4f} {row['control_ua']:13.1f}")
-    failed = [row for row in rows if row["phase_margin_deg"] < 45]
-    return 1 if failed else 0
+    return 1 if short(rows) else 0
 
 
 if __name__ == "__main__":

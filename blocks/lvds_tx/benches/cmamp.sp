@@ -1,6 +1,6 @@
 common-mode amplifier at its operating point, open loop
 * both sense inputs are tied to cm, an ideal dc loop holds the output current at the controlled
-* sink's reference, and the ac test signal reaches cm through a large capacitor
+* sink's reference, and the ac test signal is added to cm in series
 .include $ROOT/build/sizing/lvds_stage.param
 
 vsup vdd 0 {vdd}
@@ -12,10 +12,12 @@ vsense ref_control diode 0
 xdiode diode diode 0 0 sg13_hv_nmos w=20u l=0.45u ng=2
 
 vtarget target 0 {iref_control}
-bloop hold 0 v = 1.25 + 1000 * (v(target) - i(vsense))
-lhold hold cm 1e9
-cac cm test 1
-vtest test 0 dc 0 ac 1
+bloop loop 0 v = 1.25 + 1000 * (v(target) - i(vsense))
+* the filter leaves the loop open above a nanohertz; a series inductor and a coupling capacitor
+* of that size cost the ac solution its precision on the schematic
+rhold loop hold 1e9
+chold hold 0 1
+vtest cm hold dc 0 ac 1
 
 xdut cm cm vcm_ref ibias ref_control vdd 0 lvds_cmamp
 * from all zeros the first Newton step finds a singular rppd node at ss_hot
@@ -29,7 +31,7 @@ let supply = -i(vsup) * 1e6
 echo "offset_mv = $&offset"
 echo "supply_ua = $&supply"
 ac dec 20 1 100meg
-let gain = vdb(xdut.ctrl) - vdb(cm)
+let gain = db(v(xdut.ctrl) / v(cm))
 meas ac gain_db find gain at=1
 meas ac ugf_hz when gain=0 fall=1
 let ugf = ugf_hz / 1000
