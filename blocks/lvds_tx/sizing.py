@@ -85,24 +85,28 @@ def switch_deck(corner, channel):
     return "\n".join(lines)
 
 
+def tail_lines(tag, channel, device, reference, finger, length, units, drain_voltage):
+    """A diode unit of two fingers at the reference current and an output of units with its drain
+    drain_voltage from its rail."""
+    unit = f"l={length}u"
+    w_out = 2 * finger * units
+    if channel == "p":
+        return [f"ir{tag} r{tag} 0 {reference:.6g}",
+                f"xr{tag} r{tag} r{tag} vdd vdd {device} w={2 * finger:g}u {unit} ng=2",
+                f"vo{tag} o{tag} 0 {{vdd - {drain_voltage:.4f}}}",
+                f"xo{tag} o{tag} r{tag} vdd vdd {device} w={w_out:g}u {unit} ng={2 * units}"]
+    return [f"ir{tag} vdd r{tag} {reference:.6g}",
+            f"xr{tag} r{tag} r{tag} 0 0 {device} w={2 * finger:g}u {unit} ng=2",
+            f"vo{tag} o{tag} 0 {drain_voltage:.4f}",
+            f"xo{tag} o{tag} r{tag} 0 0 {device} w={w_out:g}u {unit} ng={2 * units}"]
+
+
 def tail_deck(corner, channel, current, drain_voltage):
     """A one-unit reference and an output of each candidate unit count at its share of current."""
     lines = [f"{channel}-tail saturation voltage at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}"]
     device = DEVICE[channel]
-    unit = f"l={TAIL_L[channel]}u"
     for k, units in enumerate(SWEEP_UNITS):
-        reference = current / units
-        w_out = 2 * TAIL_FINGER * units
-        if channel == "p":
-            lines += [f"ir{k} r{k} 0 {reference:.6g}",
-                      f"xr{k} r{k} r{k} vdd vdd {device} w={2 * TAIL_FINGER:g}u {unit} ng=2",
-                      f"vo{k} o{k} 0 {{vdd - {drain_voltage:.4f}}}",
-                      f"xo{k} o{k} r{k} vdd vdd {device} w={w_out:g}u {unit} ng={2 * units}"]
-        else:
-            lines += [f"ir{k} vdd r{k} {reference:.6g}",
-                      f"xr{k} r{k} r{k} 0 0 {device} w={2 * TAIL_FINGER:g}u {unit} ng=2",
-                      f"vo{k} o{k} 0 {drain_voltage:.4f}",
-                      f"xo{k} o{k} r{k} 0 0 {device} w={w_out:g}u {unit} ng={2 * units}"]
+        lines += tail_lines(k, channel, device, current / units, TAIL_FINGER, TAIL_L[channel], units, drain_voltage)
     lines += [".control", "op"]
     for k, _ in enumerate(SWEEP_UNITS):
         lines += [f"let d{k} = @n.xo{k}.n{device}[vdss]", f'echo "vdss = $&d{k}"',
@@ -206,27 +210,14 @@ def mim_unit(side, area=1.5e-15, perimeter=0.19e-15):
 def output_conductance_deck(corner, stage):
     """Tail source and both sink parts at the stage's drain voltages, for the common-mode output resistance."""
     lines = [f"tail output conductance at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}"]
-    parts = [("source", "p", VOS + VOD / 2), ("sink_fixed", "n", VOS - VOD / 2),
-             ("sink_control", "n", VOS - VOD / 2)]
-    for part, channel, level in parts:
+    parts = [("source", "p"), ("sink_fixed", "n"), ("sink_control", "n")]
+    for part, channel in parts:
         values = stage[part]
-        device = values["device"]
         reference = values["current_ma"] * 1e-3 / values["output_units"]
-        headroom = stage[f"switch_{channel}"]["headroom_v"]
-        unit = f"l={values['l']}u"
-        w_out = 2 * values["w"] * values["output_units"]
-        if channel == "p":
-            lines += [f"ir_{part} r_{part} 0 {reference:.6g}",
-                      f"xr_{part} r_{part} r_{part} vdd vdd {device} w={2 * values['w']:g}u {unit} ng=2",
-                      f"vo_{part} o_{part} 0 {{vdd - {headroom:.4f}}}",
-                      f"xo_{part} o_{part} r_{part} vdd vdd {device} w={w_out:g}u {unit} ng={2 * values['output_units']}"]
-        else:
-            lines += [f"ir_{part} vdd r_{part} {reference:.6g}",
-                      f"xr_{part} r_{part} r_{part} 0 0 {device} w={2 * values['w']:g}u {unit} ng=2",
-                      f"vo_{part} o_{part} 0 {headroom:.4f}",
-                      f"xo_{part} o_{part} r_{part} 0 0 {device} w={w_out:g}u {unit} ng={2 * values['output_units']}"]
+        lines += tail_lines(f"_{part}", channel, values["device"], reference, values["w"], values["l"],
+                            values["output_units"], stage[f"switch_{channel}"]["headroom_v"])
     lines += [".control", "op"]
-    for part, channel, _ in parts:
+    for part, _ in parts:
         lines += [f"let g_{part} = @n.xo_{part}.n{stage[part]['device']}[gds]", f'echo "gds = $&g_{part}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

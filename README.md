@@ -17,6 +17,8 @@ Two commands do all the set-up on a fresh machine, installing the package and it
 
 The project needs the installed `signoff` command, which runs the kit's DRC, LVS, extraction and the specification benches on the extracted netlists at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and that the design is not signed off.
 
+The open-loop phase margin of the common-mode loop cannot be read at the pins, so it is taken on the rendered schematics with `python3 -m blocks.lvds_tx.cmfb_loop --root build` after `make`, which breaks the loop at the amplifier's sensing gate and fails when a margin falls under 45°.
+
 The specification and its corners are the locked files `signoff/lvds_tx.limits.toml` and `signoff/primitives.limits.toml`, which the configurations include. Every row, cell and fault not met or not built yet is listed in `signoff/pending`.
 
 ## Layout of the repository
