@@ -53,7 +53,7 @@ Findings
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium
      - The binding row is the VOS overshoot after a common-mode current step into both outputs, with the line and with bare pads. The open-loop margin becomes a design figure.
-     - Not built yet, listed in ``signoff/pending`` as row:cmfb_overshoot. The ``cmfb`` bench will give the overshoot row (at most 25 %), and the characterisation runner will take an open-loop phase margin of at least 45° on a rendered schematic with a loop-breaking probe.
+     - The amplifier ``lvds_cmamp`` is built and clean in DRC, LVS and extraction. ``blocks/lvds_tx/cmfb_loop.py`` breaks the loop at the pair's sensing gate on the rendered schematics of ``lvds_stage`` and ``lvds_cmamp`` and gives at least 81° with 60 pF on each output and 102° with bare pads at all five corners, with the crossover under 490 kHz (``doc/cmamp.rst``). The overshoot row (at most 25 %) waits for the ``cmfb`` bench of ``lvds_tx``, listed in ``signoff/pending`` as row:cmfb_overshoot.
    * - DR8
      - In rppd, R1 to R3 need about 3,750 µm² of resistor body, more than the whole 60 µm × 60 µm cell. At 0.35 µA the cell draws 5.4 µW at ss_hot, over the specification's 5 µW stretch limit.
      - medium
@@ -95,7 +95,7 @@ The rule adopted applies to the part that is not built yet.
      - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
      - high
      - Each state is held for at least 2 µs and VOS is read only after it has stopped moving. The ``dc`` bench has no line, so it can use a longer maximum step.
-     - Not built yet, listed in ``signoff/pending`` as review:4.
+     - Not built yet, listed in ``signoff/pending`` as review:4. The sense resistors of ``lvds_cmamp`` are one rppd string with its midpoint tapped, whose mismatch moves VOS between the states by 2.1 mV at 3 sigma by Pelgrom's law.
    * - 5
      - No bench checks that ``en`` low turns the driver off. The ``enable`` bench starts with ``en`` low and times VOS to its final value, so a driver that stays on passes in zero time, and one with only the sink left on passes as well.
      - medium
