@@ -141,7 +141,7 @@ The devices are listed below (finger width W, length L).
 Stability
 ---------
 
-The open-loop gain is taken by ``python3 -m blocks.lvds_tx.loop`` on the rendered schematic, with the loop cut at the follower's gate by a 1 GH inductor and driven there through a 1 GF capacitor. The bench's stand-in loads are attached. The phase margin must be at least 45° at every corner. The figures are from the schematic at commit 687a135.
+The open-loop gain is taken by ``python3 -m blocks.lvds_tx.ref_loop`` on the rendered schematic, with the loop cut at the follower's gate by a 1 GH inductor and driven there through a 1 GF capacitor. The bench's stand-in loads are attached. The phase margin must be at least 45° at every corner. The figures are from the schematic at commit 687a135.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,4 @@
-import cmath
 import json
-import math
 import re
 from pathlib import Path
 
@@ -8,9 +6,10 @@ import pytest
 
 import layout
 from glaprim import gds, sim
+from glaprim.loop import Margin
 from glaprim.checks import rings
 
-from blocks.lvds_tx import build, loop, sizing
+from blocks.lvds_tx import build, ref_loop, sizing
 from blocks.lvds_tx.reference import PORTS, vbg_choice
 from blocks.ptat_bias import sizing as ptat
 
@@ -117,69 +116,21 @@ def test_vbg_choice_refuses():
         vbg_choice(vbg, corners)
 
 
-# phase-margin reader
-def two_poles(margin, unity=1e6, gain=1e4):
-    """A loop of DC gain and two poles, the second placed for the given margin.
-
-    With the first pole far below, |T| = 1 where f^2 (1 + f^2 / p2^2) = unity^2,
-    and the margin there is 90 degrees less atan(f / p2)."""
-    ratio = math.tan(math.radians(90 - margin))
-    second = unity / math.sqrt(1 + ratio ** 2) / ratio
-    first = unity / gain
-    frequencies = [10 ** (k / 50) for k in range(0, 451)]
-    values = [gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in frequencies]
-    return frequencies, values
-
-
-def test_phase_margin_of_two_poles():
-    for margin in (44.9, 60.0):
-        unity, found = loop.phase_margin(*two_poles(margin))
-        assert found == pytest.approx(margin, abs=0.1)
-    assert loop.phase_margin(*two_poles(44.9))[1] < loop.LEAST_MARGIN
-
-
+# loop study of the chain
 def test_least_margin_in_both_orders():
-    first = {"tt": (9e6, 57.9), "ff_cold": (1.4e7, 52.8)}
+    first = {"tt": Margin(57.9, 9e6), "ff_cold": Margin(52.8, 1.4e7)}
     second = dict(reversed(list(first.items())))
-    assert loop.least(first)[0] == loop.least(second)[0] == "ff_cold"
+    assert ref_loop.least(first)[0] == ref_loop.least(second)[0] == "ff_cold"
     with pytest.raises(ValueError):
-        loop.least({})
+        ref_loop.least({})
 
 
-@pytest.mark.parametrize("change", ["nan", "short", "below", "positive", "never", "falling"])
-def test_phase_margin_refuses(change):
-    frequencies, values = two_poles(60.0)
-    if change == "nan":
-        values[10] = complex(float("nan"), 0)
-    elif change == "short":
-        frequencies, values = frequencies[:1], values[:1]
-    elif change == "below":
-        values = [v / 1e5 for v in values]
-    elif change == "positive":
-        values = [-v for v in values]
-    elif change == "never":
-        frequencies, values = frequencies[:200], values[:200]
-    elif change == "falling":
-        frequencies = list(reversed(frequencies))
+def test_loop_deck_refuses_other_netlists():
+    corner = sim.corners()["tt"]
     with pytest.raises(ValueError):
-        loop.phase_margin(frequencies, values)
-
-
-def test_read_loop_refuses_garbled(tmp_path):
-    path = tmp_path / "loop.txt"
-    path.write_text("1e1 2.0 1e1 0.0\n1e2 1.0 1e2\n")
-    with pytest.raises(ValueError):
-        loop.read_loop(path)
-    path.write_text("1e1 nan 1e1 0.0\n")
-    with pytest.raises(ValueError):
-        loop.read_loop(path)
-
-
-def test_broken_loop_refuses_other_netlists():
-    with pytest.raises(ValueError):
-        loop.broken(".subckt nokit_ref a b\n.ends\n")
-    with pytest.raises(ValueError):
-        loop.broken(".subckt lvds_ref a b\nXfollower d g s b nokit_row\n.ends\n")
+        ref_loop.loop_deck(".subckt nokit_ref a b\n.ends\n", corner, ROOT)
+    with pytest.raises(ValueError, match="out2"):
+        ref_loop.loop_deck(".subckt lvds_ref a b\nXfollower d g s b nokit_row\n.ends\n", corner, ROOT)
 
 
 # the cell, its layout and the hand check at tt
