@@ -144,7 +144,7 @@ The offset budget follows from the 50 mV of ``dvos`` at 3 sigma, which is split 
 Results
 -------
 
-The figures below are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit 65d1812, on the extracted netlist with wire resistance and capacitance.
+The figures below are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit b86036d, on the extracted netlist with wire resistance and capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -188,14 +188,14 @@ The figures below are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/ru
      - 0 to 10
      - 1.54
      - 2.60
-     - 1.27
+     - 1.38
      - 1.54
      - 1.54
    * - ``cmamp_range_low`` (mV)
      - −10 to 0
      - −2.13
      - −2.44
-     - −1.96
+     - −1.82
      - −2.08
      - −2.18
 
@@ -206,7 +206,7 @@ Loop margin
 
 ``blocks/lvds_tx/cmfb_loop.py`` takes the open-loop phase margin of the whole common-mode loop through ``glaprim/sim.py`` on the rendered schematics of ``lvds_stage`` and ``lvds_cmamp``. The stage's gates are static in one state, its tail references and ``vcm_ref`` are ideal, 100 Ω is placed across the outputs, and each output carries 0.5 pF for bare pads or 60 pF for the line. ``glaprim/loop.py`` breaks the loop at the pair's sensing gate in a copy of the amplifier's netlist: a 1 MH inductor keeps the loop closed for the operating point, and a 1 mF capacitor brings the ac test signal to the gate. The loop gain is the sense midpoint over the gate, negated. The gate's own capacitance (about 0.1 pF) leaves the midpoint, whose 5 kΩ it would put a pole on near 300 MHz. A case whose VOS is not within 1.2 to 1.3 V fails before its margin is read, and the margin is the least over every 0 dB crossing.
 
-The table is from ``python3 -m blocks.lvds_tx.cmfb_loop --root build`` after ``.ci/run`` on the clean clone at commit 65d1812. It is the first and only attempt, because every case met 45°, so the compensation was not changed.
+The table is from ``python3 -m blocks.lvds_tx.cmfb_loop --root build`` after ``.ci/run`` on a clean clone at commit b86036d. It is the first and only attempt, because every case met 45°, so the compensation was not changed.
 
 .. list-table::
    :header-rows: 1

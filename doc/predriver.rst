@@ -82,7 +82,7 @@ The script takes the 50 % crossings of ``din`` and of the four gates. The instan
 Results
 -------
 
-The figures are from ``signoff run signoff/lvds_tx.toml`` in the worktree at commit 9bdd675, on the extracted netlist with wire resistance and capacitance. The skew row runs at tt alone, so the skew at the other corners is from ``signoff sim signoff/lvds_tx.toml predriver`` on the same extracted netlist, whose tt figures agree with the sign-off run's.
+The figures are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit b86036d, on the extracted netlist with wire resistance and capacitance. The skew row runs at tt alone, so the skew at the other corners is from ``signoff sim signoff/lvds_tx.toml predriver`` on the same extracted netlist, whose tt figures agree with the sign-off run's.
 
 .. list-table::
    :header-rows: 1

@@ -141,7 +141,7 @@ The devices are listed below (finger width W, length L).
 Stability
 ---------
 
-The open-loop gain is taken by ``python3 -m blocks.lvds_tx.ref_loop`` on the rendered schematic, with the loop cut at the follower's gate by a 1 GH inductor and driven there through a 1 GF capacitor. The bench's stand-in loads are attached. The phase margin must be at least 45° at every corner. The figures are from the schematic at commit 687a135.
+The open-loop gain is taken by ``python3 -m blocks.lvds_tx.ref_loop`` on the rendered schematic, with the loop cut at the follower's gate by a 1 GH inductor and driven there through a 1 GF capacitor. The bench's stand-in loads are attached. The phase margin must be at least 45° at every corner. The figures are from the schematic at commit b86036d.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The ``ref`` bench (``blocks/lvds_tx/benches/ref.sp``) feeds ``vbg`` from an idea
 Results
 -------
 
-The figures are from ``signoff run signoff/lvds_tx.toml`` in the worktree at commit 687a135, on the netlist extracted with wire resistance and capacitance. The cell is clean in DRC, LVS and extraction.
+The figures are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit b86036d, on the netlist extracted with wire resistance and capacitance. The cell is clean in DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
