@@ -10,6 +10,7 @@ from blocks.lvds_tx.cmfb import lvds_cmamp
 from blocks.lvds_tx.predriver import lvds_predriver
 from blocks.lvds_tx.reference import bench_parameters as reference_parameters, lvds_ref
 from blocks.lvds_tx.stage import lvds_stage
+from blocks.lvds_tx.transmitter import lvds_tx
 
 
 def bench_parameters(parameters):
@@ -46,7 +47,7 @@ def main(argv=None):
     (root / "sizing" / "lvds_predriver.param").write_text(predriver_parameters(parameters))
     (root / "sizing" / "lvds_ref.param").write_text(reference_parameters(parameters, sim.corners()))
     for cell in (lvds_stage(parameters), lvds_predriver(parameters), lvds_ref(parameters),
-                 lvds_cmamp(parameters)):
+                 lvds_cmamp(parameters), lvds_tx(parameters)):
         build(cell, root)
         print(f"built {cell.name}")
     return 0
