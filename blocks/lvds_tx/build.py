@@ -38,6 +38,7 @@ def predriver_parameters(parameters):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blocks.lvds_tx.build")
     parser.add_argument("--root", default="build")
+    parser.add_argument("--only", nargs="+", metavar="CELL", help="build these cells alone")
     args = parser.parse_args(argv)
     root = Path(args.root)
 
@@ -46,8 +47,15 @@ def main(argv=None):
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
     (root / "sizing" / "lvds_predriver.param").write_text(predriver_parameters(parameters))
     (root / "sizing" / "lvds_ref.param").write_text(reference_parameters(parameters, sim.corners()))
-    for cell in (lvds_stage(parameters), lvds_predriver(parameters), lvds_ref(parameters),
-                 lvds_cmamp(parameters), lvds_tx(parameters)):
+    generators = [lvds_stage, lvds_predriver, lvds_ref, lvds_cmamp, lvds_tx]
+    names = [generator.__name__ for generator in generators]
+    unknown = sorted(set(args.only or []) - set(names))
+    if unknown:
+        parser.error(f"no cell {', '.join(unknown)} in blocks.lvds_tx")
+    for generator in generators:
+        if args.only and generator.__name__ not in args.only:
+            continue
+        cell = generator(parameters)
         build(cell, root)
         print(f"built {cell.name}")
     return 0
