@@ -1,0 +1,100 @@
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import layout
+from glaprim import gds
+from glaprim.cell import Cell, Rect
+from glaprim.wiring import Router
+
+from blocks.lvds_tx.transmitter import PORTS, lvds_tx
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ROOT / "tests" / "faults"
+
+
+@pytest.fixture(scope="module")
+def transmitter(lvds_tx_build):
+    parameters, folder = lvds_tx_build
+    return parameters, lvds_tx(parameters), folder
+
+
+def test_ports_on_the_edges(transmitter):
+    _, cell, folder = transmitter
+    top_layout, top = gds.read(folder / "build/gds/lvds_tx.gds")
+    assert sorted(p.name for p in cell.ports) == sorted(PORTS)
+    for port in cell.ports:
+        assert layout.port_on_metal(top_layout, top, port), port.name
+    box = cell.bbox
+    assert cell.port("outp").rect.y0 == box.y0 and cell.port("outn").rect.y0 == box.y0
+    assert cell.port("din").rect.x1 == box.x1
+    assert cell.port("vbg").rect.y1 == box.y1
+    for name in ("outp", "outn", "vdd", "vss"):
+        assert min(cell.port(name).rect.width, cell.port(name).rect.height) >= 2.0 - 1e-9, name
+
+
+def test_netlist_joins_the_four_cells(transmitter):
+    _, _, folder = transmitter
+    text = (folder / "build/spice/lvds_tx.spice").read_text()
+    assert layout.subckt_ports(text, "lvds_tx") == PORTS
+    body = text[text.index(".subckt lvds_tx "):]
+    for name in ("lvds_predriver", "lvds_stage", "lvds_ref", "lvds_cmamp"):
+        assert re.search(rf"^X\S+ .* {name}$", body, re.M), name
+    assert not re.search(r"\bm=", body.split(".ends")[0])
+
+
+def test_router_refuses_a_short():
+    cell = Cell("probe", "")
+    router = Router(cell)
+    router.paint("a", "metal4", Rect(0, 0, 10, 0.6))
+    with pytest.raises(ValueError, match="meets a"):
+        router.paint("b", "metal4", Rect(0, 0.7, 10, 1.3))
+    router.paint("b", "metal4", Rect(0, 0.81, 10, 1.4))
+    router.paint("a", "metal5", Rect(0, 0, 10, 0.6))
+
+
+def test_router_keeps_clear_of_placed_cells():
+    inner = Cell("inner", "")
+    inner.paint("metal3", Rect(0, 0, 4, 0.4))
+    outer = Cell("outer", "")
+    outer.place(inner, "inner", 0, 0)
+    router = Router(outer)
+    with pytest.raises(ValueError, match="placed cell"):
+        router.paint("x", "metal3", Rect(0, 0.5, 4, 1.0))
+    with pytest.raises(ValueError, match="placed cell"):
+        router.paint("x", "via3", Rect(1, 0.1, 1.2, 0.3))
+    router.paint("x", "metal4", Rect(0, 0, 4, 0.4))
+
+
+def patched_sizing(tmp_path, patch):
+    copy = tmp_path / "copy"
+    for folder in ("glaprim", "blocks"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    script = ("import json, sys\nfrom blocks.lvds_tx import sizing\n"
+              "print(json.dumps(sizing.size(sys.argv[1])['source']))\n")
+    result = subprocess.run([sys.executable, "-c", script, str(tmp_path / "sizing")], cwd=copy,
+                            check=True, capture_output=True, text=True)
+    return json.loads(result.stdout.strip().splitlines()[-1])
+
+
+def test_half_width_fault_halves_the_ratio(transmitter, tmp_path):
+    parameters = transmitter[0]
+    source = parameters["source"]
+    patched = patched_sizing(tmp_path, FAULTS / "tail_source_half_width.patch")
+    ratio = source["output_units"] / source["reference_units"]
+    assert patched["output_units"] / patched["reference_units"] == pytest.approx(ratio / 2)
+    assert patched["reference_ua"] == source["reference_ua"]
+
+
+@pytest.mark.parametrize("name", ["tail_source_half_width.patch", "cmfb_resistor_open.patch"])
+def test_fault_patches_say_what_they_are(name):
+    text = (FAULTS / name).read_text()
+    assert text.splitlines()[0].lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(FAULTS / name)], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
