@@ -87,6 +87,14 @@ def centroid(layout, shapes):
     return x / area * layout.dbu, y / area * layout.dbu
 
 
+def assert_ports_labelled(gds_path, cell, names):
+    """The cell has exactly these ports, each labelled on drawn metal of its layer."""
+    top_layout, top = gds.read(gds_path)
+    assert sorted(p.name for p in cell.ports) == sorted(names)
+    for port in cell.ports:
+        assert port_on_metal(top_layout, top, port), port.name
+
+
 def subckt_ports(netlist, name):
     header = re.search(rf"^\.subckt {name} (.*)$", netlist, re.M)
     return header.group(1).split() if header else None

@@ -42,10 +42,7 @@ def test_rppd_and_mim_hand_figures():
 
 def test_ports_and_views(cmamp):
     _, cell, root = cmamp
-    top_layout, top = gds.read(root / "gds/lvds_cmamp.gds")
-    assert sorted(p.name for p in cell.ports) == sorted(PORTS)
-    for port in cell.ports:
-        assert layout.port_on_metal(top_layout, top, port), port.name
+    layout.assert_ports_labelled(root / "gds/lvds_cmamp.gds", cell, PORTS)
     netlist = (root / "spice/lvds_cmamp.spice").read_text()
     header = re.search(r"^\.subckt lvds_cmamp (.*)$", netlist, re.M)
     assert header.group(1).split() == PORTS

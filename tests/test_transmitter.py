@@ -8,7 +8,6 @@ from pathlib import Path
 import pytest
 
 import layout
-from glaprim import gds
 from glaprim.cell import Cell, Rect
 from glaprim.wiring import Router
 
@@ -26,10 +25,7 @@ def transmitter(lvds_tx_build):
 
 def test_ports_on_the_edges(transmitter):
     _, cell, folder = transmitter
-    top_layout, top = gds.read(folder / "build/gds/lvds_tx.gds")
-    assert sorted(p.name for p in cell.ports) == sorted(PORTS)
-    for port in cell.ports:
-        assert layout.port_on_metal(top_layout, top, port), port.name
+    layout.assert_ports_labelled(folder / "build/gds/lvds_tx.gds", cell, PORTS)
     box = cell.bbox
     assert cell.port("outp").rect.y0 == box.y0 and cell.port("outn").rect.y0 == box.y0
     assert cell.port("din").rect.x1 == box.x1

@@ -69,18 +69,12 @@ def lvds_tx(parameters):
         cell.add_port(net, "metal6", Rect(trunk.x0, bottom, trunk.x1, bottom + 2.0))
 
     # pre-driver supplies to the stage's buses
-    rail = p.port("vdd").rect
-    x, y = router.site("vdd", p.port("vdd"), "metal5", near=rail.x1)
-    bus = s.port("vdd").rect
-    bus_x = snap(bus.x1 - 1.0)
-    router.stack("vdd", bus_x, snap(bus.center[1]), "metal4", "metal5")
-    router.line("vdd", "metal5", [(x, y), (x, snap(bus.center[1])), (bus_x, snap(bus.center[1]))], SUPPLY)
-    rail = p.port("vss").rect
-    x, y = router.site("vss", p.port("vss"), "metal5", near=rail.x1)
-    bus = s.port("vss").rect
-    bus_x = snap(bus.x1 - 1.0)
-    router.stack("vss", bus_x, snap(bus.center[1]), "metal3", "metal5")
-    router.line("vss", "metal5", [(x, y), (x, snap(bus.center[1])), (bus_x, snap(bus.center[1]))], SUPPLY)
+    for net in ("vdd", "vss"):
+        x, y = router.site(net, p.port(net), "metal5", near=p.port(net).rect.x1)
+        bus = s.port(net)
+        bus_x, bus_y = snap(bus.rect.x1 - 1.0), snap(bus.rect.center[1])
+        router.stack(net, bus_x, bus_y, bus.layer, "metal5")
+        router.line(net, "metal5", [(x, y), (x, bus_y), (bus_x, bus_y)], SUPPLY)
 
     # outputs from the bridge down to the bottom edge
     outputs = {}
@@ -146,8 +140,8 @@ def lvds_tx(parameters):
 
     routes = [
         ("vcm_ref", r.port("vcm_ref"), a.port("vcm_ref"), None, a.port("vcm_ref").rect.x0 + 2.5),
-        ("ref_source", r.port("ref_source"), s.port("ref_source"), None, stage_x - 30.0),
-        ("ref_fixed", r.port("ref_fixed"), s.port("ref_fixed"), 50.0, stage_x - 20.0),
+        ("ref_source", r.port("ref_source"), s.port("ref_source"), None, s.port("ref_source").rect.center[0]),
+        ("ref_fixed", r.port("ref_fixed"), s.port("ref_fixed"), 50.0, s.port("ref_fixed").rect.x0 + 3.6),
         ("ref_cmfb", r.port("ref_cmfb"), a.port("ibias"), None, None),
     ]
     for net, upper_port, lower_port, near_upper, near_lower in routes:
@@ -155,7 +149,7 @@ def lvds_tx(parameters):
         lower = router.site(net, lower_port, "metal5", near=near_lower if near_lower is not None else upper[0])
         through_band(net, upper, lower)
     upper = router.site("ref_control", a.port("ref_control"), "metal5")
-    lower = router.site("ref_control", s.port("ref_control"), "metal5", near=stage_x + 20.0)
+    lower = router.site("ref_control", s.port("ref_control"), "metal5", near=s.port("ref_control").rect.x0 + 3.0)
     through_band("ref_control", upper, lower)
 
     # vbg up to the top edge
