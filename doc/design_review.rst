@@ -38,12 +38,12 @@ Findings
      - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
      - medium
      - Both pairs switch at the same instant, and make-before-break comes from overlap within each pair.
-     - Not built yet, listed in ``signoff/pending`` as spec:rise and spec:fall. The P to N gate skew in the pre-driver must stay under 20 ps at tt, and the ``edge`` bench covers the edges.
+     - ``lvds_predriver`` switches both pairs from one ``din`` with overlap within each pair, and its rows in ``signoff/lvds_tx.toml`` hold the P to N skew under 20 ps at tt and a positive overlap in each pair at every corner (``doc/predriver.rst``). It is placed in ``lvds_tx`` (``doc/lvds_tx.rst``). The edges themselves wait for the ``edge`` bench, listed in ``signoff/pending`` as spec:rise and spec:fall.
    * - DR5
      - A fault patch that halves the unit width shared by the mirror reference and outputs keeps the ratio at 140. The tail moves from 3.60 to 3.57 mA, VOD stays near 355 mV and the fault is never caught.
      - medium
      - The patch halves the W of the tail source's output devices only, which gives about 1.75 mA against a fixed sink near 3 mA and a VOD near 174 mV.
-     - Not built yet, listed in ``signoff/pending`` as fault:tail_source_half_width. A test will check that the patched sizing has half the output-to-reference ratio.
+     - ``tests/faults/tail_source_half_width.patch`` halves the source mirror's output units and keeps its reference, and ``tests/test_transmitter.py`` checks on a patched copy that the output-to-reference ratio is half. The ``[[fault]]`` entry with ``fails = "spec:vod"`` is caught by ``signoff run signoff/lvds_tx.toml``.
    * - DR6
      - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
      - medium
@@ -95,7 +95,7 @@ The rule adopted applies to the part that is not built yet.
      - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
      - high
      - Each state is held for at least 2 µs and VOS is read only after it has stopped moving. The ``dc`` bench has no line, so it can use a longer maximum step.
-     - Not built yet, listed in ``signoff/pending`` as review:4. The sense resistors of ``lvds_cmamp`` are one rppd string with its midpoint tapped, whose mismatch moves VOS between the states by 2.1 mV at 3 sigma by Pelgrom's law.
+     - The ``dc`` bench holds each state 2.1 µs and reads VOS only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds, with a 20 ns step between the ``din`` edges (``doc/lvds_tx.rst``). The sense resistors of ``lvds_cmamp`` are one rppd string with its midpoint tapped, whose mismatch moves VOS between the states by 2.1 mV at 3 sigma by Pelgrom's law.
    * - 5
      - No bench checks that ``en`` low turns the driver off. The ``enable`` bench starts with ``en`` low and times VOS to its final value, so a driver that stays on passes in zero time, and one with only the sink left on passes as well.
      - medium
