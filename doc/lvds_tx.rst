@@ -42,9 +42,41 @@ DC levels
 
 The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω and drives ``din`` high at 0.1 µs and low at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. One extracted run takes 16 s on one thread at tt.
 
-The figures below come from ``signoff run signoff/lvds_tx.toml`` in the worktree at commit RUNCOMMIT, on the extracted netlist with R and C. ΔVOD and ΔVOS are the mean minus and plus three sigma over 40 fixed-seed mismatch samples.
+The figures below come from ``signoff run signoff/lvds_tx.toml`` in the worktree at commit 04e87ef, on the extracted netlist with R and C. ΔVOD and ΔVOS are the mean minus and plus three sigma over 40 fixed-seed mismatch samples.
 
-RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VOD, din high, low (mV)
+     - VOS, din high, low (V)
+     - ΔVOD (mV)
+     - ΔVOS (mV)
+   * - tt
+     - 363.9, 363.9
+     - 1.2508, 1.2513
+     - -0.13 to +0.12
+     - -2.83 to +1.96
+   * - ss_hot
+     - 319.0, 319.0
+     - 1.2557, 1.2560
+     - -0.16 to +0.15
+     - -2.38 to +1.66
+   * - ff_cold
+     - 416.4, 416.4
+     - 1.2520, 1.2525
+     - -0.12 to +0.12
+     - -3.33 to +2.30
+   * - sf
+     - 365.5, 365.5
+     - 1.2511, 1.2516
+     - -0.12 to +0.12
+     - -2.85 to +1.98
+   * - fs
+     - 362.4, 362.4
+     - 1.2506, 1.2510
+     - -0.13 to +0.12
+     - -2.81 to +1.95
 
 VOD follows the tail current, and ff_cold is the highest because ``lvds_ref``'s currents run about 13 to 16 % high there (rppd at bcs and −40 °C). It stays under the 450 mV limit. VOS follows ``vcm_ref`` within 6 mV at every corner.
 

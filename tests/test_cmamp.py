@@ -47,6 +47,7 @@ def test_ports_and_views(cmamp):
     header = re.search(r"^\.subckt lvds_cmamp (.*)$", netlist, re.M)
     assert header.group(1).split() == PORTS
     assert layout.project_instances_with_m(netlist) == []
+    _, top = gds.read(root / "gds/lvds_cmamp.gds")
     box = top.dbbox()
     drawn = cell.bbox
     for ours, theirs in zip((drawn.x0, drawn.y0, drawn.x1, drawn.y1), (box.left, box.bottom, box.right, box.top)):

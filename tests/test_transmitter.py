@@ -69,7 +69,7 @@ def test_router_keeps_clear_of_placed_cells():
 
 def patched_sizing(tmp_path, patch):
     copy = tmp_path / "copy"
-    for folder in ("glaprim", "blocks"):
+    for folder in ("glaprim", "blocks", "signoff"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
     script = ("import json, sys\nfrom blocks.lvds_tx import sizing\n"
