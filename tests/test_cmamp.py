@@ -42,14 +42,12 @@ def test_rppd_and_mim_hand_figures():
 
 def test_ports_and_views(cmamp):
     _, cell, root = cmamp
-    top_layout, top = gds.read(root / "gds/lvds_cmamp.gds")
-    assert sorted(p.name for p in cell.ports) == sorted(PORTS)
-    for port in cell.ports:
-        assert layout.port_on_metal(top_layout, top, port), port.name
+    layout.assert_ports_labelled(root / "gds/lvds_cmamp.gds", cell, PORTS)
     netlist = (root / "spice/lvds_cmamp.spice").read_text()
     header = re.search(r"^\.subckt lvds_cmamp (.*)$", netlist, re.M)
     assert header.group(1).split() == PORTS
     assert layout.project_instances_with_m(netlist) == []
+    _, top = gds.read(root / "gds/lvds_cmamp.gds")
     box = top.dbbox()
     drawn = cell.bbox
     for ours, theirs in zip((drawn.x0, drawn.y0, drawn.x1, drawn.y1), (box.left, box.bottom, box.right, box.top)):
