@@ -42,7 +42,7 @@ DC levels
 
 The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω and drives ``din`` high at 0.1 µs and low at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. One extracted run at tt took 16 s on one thread with a stop time of 5.5 µs, before the stop was cut to 4.3 µs.
 
-The figures below come from ``signoff run signoff/lvds_tx.toml`` in the worktree at commit 04e87ef, on the extracted netlist with R and C. ΔVOD and ΔVOS are the mean minus and plus three sigma over 40 fixed-seed mismatch samples.
+The figures below come from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit cb48491, on the extracted netlist with R and C. ΔVOD and ΔVOS are the mean minus and plus three sigma over 40 fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
