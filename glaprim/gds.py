@@ -52,13 +52,10 @@ def add_shapes(gds_path, cells):
     gds_path = Path(gds_path)
     if not gds_path.is_file():
         raise RuntimeError(f"no GDS at {gds_path}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise RuntimeError(f"cannot read {gds_path}: {error}") from None
-    if layout.cells() == 0:
-        raise RuntimeError(f"{gds_path} holds no cell")
+        layout, _ = read(gds_path)
+    except ValueError as error:
+        raise RuntimeError(f"cannot read {error}") from None
 
     added = 0
     for cell in cells:

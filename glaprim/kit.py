@@ -15,6 +15,7 @@ MOS_DEVICES = {
     "sg13_lv_nmos": {"channel": "n", "thick": False},
     "sg13_lv_pmos": {"channel": "p", "thick": False},
 }
+NPN_DEVICES = ["npn13G2"]
 
 
 def pdk_root():
@@ -65,5 +66,3 @@ def min_length(device):
         return rule("Gat_a")
     return rule("Gat_a3") if MOS_DEVICES[device]["channel"] == "n" else rule("Gat_a4")
 
-
-NPN_DEVICES = ["npn13G2"]

@@ -47,7 +47,6 @@ def via_row(cell, x0, x1, y, low, high, pitch=PITCH):
             cell.paint(CUTS[metal], Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
 
-
 def top_via(cell, x, y):
     """A TopVia1 from Metal5 up to TopMetal1, with pads of TopMetal1's minimum width on both."""
     size = snap(kit.rule("TV1_a") + 2 * kit.rule("TV1_c"))

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 import layout
-from glaprim import gds, sim
+from glaprim import sim
 
 from blocks.lvds_tx import edges
 from blocks.lvds_tx.predriver import PORTS, lvds_predriver
@@ -27,10 +27,7 @@ def test_sizing_check_at_tt(predriver):
 
 def test_ports(predriver):
     _, cell, gds_path, netlist, _ = predriver
-    top_layout, top = gds.read(gds_path)
-    assert sorted(p.name for p in cell.ports) == sorted(PORTS)
-    for port in cell.ports:
-        assert layout.port_on_metal(top_layout, top, port), port.name
+    layout.assert_ports_labelled(gds_path, cell, PORTS)
     for name in ("gp_outp", "gp_outn", "gn_outp", "gn_outn"):
         assert cell.port(name).layer in ("metal2", "metal3", "metal4", "metal5")
     assert layout.subckt_ports(netlist.read_text(), "lvds_predriver") == PORTS

@@ -38,10 +38,7 @@ def test_sizing_meets_its_targets(stage):
 
 def test_ports_and_wires(stage):
     _, cell, gds_path, netlist, _ = stage
-    top_layout, top = gds.read(gds_path)
-    assert sorted(p.name for p in cell.ports) == sorted(PORTS)
-    for port in cell.ports:
-        assert layout.port_on_metal(top_layout, top, port), port.name
+    layout.assert_ports_labelled(gds_path, cell, PORTS)
     for name in TAIL_NETS:
         port = cell.port(name)
         assert port.layer in ("metal2", "metal3", "metal4", "metal5")
