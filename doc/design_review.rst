@@ -23,7 +23,7 @@ Findings
      - With the kit's npn13G2 model the temperature-flat ``vbg`` lies at 1.04 to 1.07 V, not 1.2 V. Sizing ``Rref`` and ``Rset`` from 1.2 V puts ``vcm_ref`` at 1.08 to 1.11 V, so VOS falls below the specification's 1.125 V at every corner.
      - high
      - ``vbg`` is sized for zero slope at the kit's flat point, and the ``lvds_tx`` sizing reads it from the ``ptat_bias`` sizing. The corner spread of ``vbg`` is carried into the VOD and VOS budgets and into the VOD check.
-     - ``blocks/ptat_bias/sizing.py`` sizes R2 / R1 for zero slope at 27 °C from kit simulations and writes ``vbg`` for every corner (1.0238 V at tt, 1.0276 V at ss_hot, 1.0249 V at ff_cold). The ``lvds_tx`` sizing reads it for Rset and Rref, and the ``ref`` bench feeds it to ``lvds_ref``, whose row ``ref_vcm`` (1.20 to 1.30 V) is met at every corner, see ``doc/reference.rst``. The cell itself and the VOD check are listed in ``signoff/pending`` as cell:ptat_bias and row:vod_check. The ΔVBE of the core's 1 : 8 npn13G2 pair is held by the ``npn_array`` rows in ``signoff/primitives.toml`` at −40, 27 and 125 °C on the extracted array (55.04 mV at 27 °C and 0.28 µA), see ``doc/npn_array.rst``.
+     - ``blocks/ptat_bias/sizing.py`` sizes R2 / R1 for zero slope at 27 °C from kit simulations and writes ``vbg`` for every corner (1.0238 V at tt, 1.0276 V at ss_hot, 1.0249 V at ff_cold). The ``lvds_tx`` sizing reads it for Rset and Rref, and the ``ref`` bench feeds it to ``lvds_ref``, whose row ``ref_vcm`` (1.20 to 1.30 V) is met at every corner, see ``doc/reference.rst``. The VOD check (``doc/vod_check.rst``) carries each corner's ``vbg``, Rset at the corner's rppd and the mirror ratios into a sympy model of VOD, and the project row ``vod_check`` holds the ``dc`` bench's VOD within 0.8 to 1.2 of it at every corner (0.992 to 1.039 on the extracted ``lvds_tx``). The cell itself is listed in ``signoff/pending`` as cell:ptat_bias. The ΔVBE of the core's 1 : 8 npn13G2 pair is held by the ``npn_array`` rows in ``signoff/primitives.toml`` at −40, 27 and 125 °C on the extracted array (55.04 mV at 27 °C and 0.28 µA), see ``doc/npn_array.rst``.
    * - DR2
      - A 40 µm PMOS switch with its well on ``vdd`` drops about 1.2 V at ss_hot and leaves the tail source 0.4 V instead of the 1.3 V budgeted. The source falls into triode and VOD drops to 234 to 263 mV.
      - high
