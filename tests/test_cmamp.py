@@ -79,3 +79,7 @@ def test_loop_margin_at_tt(cmamp):
     for row in rows:
         assert row["crossover_khz"] < 1000
         assert math.isfinite(row["phase_margin_deg"])
+    # the line's first half-wave resonance, 1 / (2 x 3 ns), shows that the LTRA is in the loop
+    line = next(row for row in rows if row["load"] == "line")
+    assert 150 < line["high_gain_mhz"] < 175
+    assert line["high_gain_db"] < -10

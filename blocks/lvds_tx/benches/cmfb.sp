@@ -27,6 +27,8 @@ xload outp outn rxp rxn test_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 5 us after the step at a 5 ns step, because every time point of the extracted cell is costly
+* and the loop settles within 2 us at every corner; the line holds the step to its 3 ns delay
 tran 1n 5.1u 0 5n
 wrdata cmfb.txt v(kick) v(outp) v(outn)
 

@@ -3,9 +3,9 @@ transmitter common-mode step response into bare pads
 
 * Step size. The stage's common-mode output resistance is about 1.4 kohm, and the loop gain
 * above its compensation zero is about 0.25, so with bare pads VOS first jumps by about
-* 2 x 10 uA x 1.4 kohm / 1.25 = 23 mV. The pair's tanh (gm/Id 10.9 /V) is then within 1 % of
-* linear, and the sink moves by 20 uA of the +-450 uA that the amplifier can steer, so the loop
-* stays linear.
+* 2 x 10 uA x 1.4 kohm / 1.25 = 23 mV (33 mV at ss_hot). The pair's tanh (gm/Id 10.9 /V) is then
+* within about 1 % of linear, and the sink moves by 20 uA of the +-450 uA that the amplifier can
+* steer, so the loop stays linear.
 .param istep=10u start=100n rise=10n
 
 vsup vdd 0 {vdd}
@@ -28,6 +28,8 @@ rload outp outn 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 5 us after the step at a 5 ns step, because every time point of the extracted cell is costly
+* and the loop settles within 2 us at every corner; the line holds the step to its 3 ns delay
 tran 1n 5.1u 0 5n
 wrdata cmfb.txt v(kick) v(outp) v(outn)
 
