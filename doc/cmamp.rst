@@ -204,7 +204,7 @@ Every row is met at every corner. Over 40 samples the offset has a mean of 2.55 
 Loop margin
 -----------
 
-``blocks/lvds_tx/cmfb_loop.py`` takes the open-loop phase margin of the whole common-mode loop through ``glaprim/sim.py`` on the rendered schematics of ``lvds_stage`` and ``lvds_cmamp``. The stage's gates are static in one state, its tail references and ``vcm_ref`` are ideal, 100 Ω is placed across the outputs, and each output carries 0.5 pF for bare pads or 60 pF for the line. ``glaprim/loop.py`` breaks the loop at the pair's sensing gate in a copy of the amplifier's netlist: a 1 MH inductor keeps the loop closed for the operating point, and a 1 mF capacitor brings the ac test signal to the gate. The loop gain is the sense midpoint over the gate, negated. The gate's own capacitance (about 0.1 pF) leaves the midpoint, whose 5 kΩ it would put a pole on near 300 MHz. A case whose VOS is not within 1.2 to 1.3 V fails before its margin is read, and the margin is the least over every 0 dB crossing.
+``blocks/lvds_tx/cmfb_loop.py`` takes the open-loop phase margin of the whole common-mode loop through ``glaprim/sim.py`` on the rendered schematics of ``lvds_stage`` and ``lvds_cmamp``. The stage's gates are static in one state, its tail references and ``vcm_ref`` are ideal, 100 Ω is placed across the outputs, and in the run below each output carried 0.5 pF for bare pads or a lumped 60 pF for the line. The study now places the test load with its LTRA line instead of the 60 pF, and its figures with the line are in the common-mode loop page. ``glaprim/loop.py`` breaks the loop at the pair's sensing gate in a copy of the amplifier's netlist: a 1 MH inductor keeps the loop closed for the operating point, and a 1 mF capacitor brings the ac test signal to the gate. The loop gain is the sense midpoint over the gate, negated. The gate's own capacitance (about 0.1 pF) leaves the midpoint, whose 5 kΩ it would put a pole on near 300 MHz. A case whose VOS is not within 1.2 to 1.3 V fails before its margin is read, and the margin is the least over every 0 dB crossing.
 
 The table is from ``python3 -m blocks.lvds_tx.cmfb_loop --root build`` after ``.ci/run`` on a clean clone at commit b86036d. It is the first and only attempt, because every case met 45°, so the compensation was not changed.
 
@@ -285,4 +285,4 @@ Verification
 
 ``tests/test_cmamp.py`` builds the block and checks the ports on metal, the subcircuit header, the bounding box, that every gate lies in one of the five closed rings and that no subcircuit of the project carries ``m=``. It compares the schematic's unity-gain frequency at tt with gm / (2π C) from the sizing, and runs the loop study at tt, where both loads must give at least 45° with a crossover under 1 MHz. ``tests/test_loop.py`` holds the margin reader to the exact margin of three second-order loops, refuses a loop that never crosses 0 dB, one that starts below it and one of positive feedback, takes the least margin of two crossings in both orders, and fails on a missing, short, garbled or non-finite gain file and on a break at an instance or pin that is not there.
 
-Not covered yet: the transient overshoot row of the ``cmfb`` bench and the offset of the whole loop with mismatch in the stage, which need ``lvds_tx`` and are listed in ``signoff/pending``.
+The transient overshoot rows of the ``cmfb`` and ``cmfb_pads`` benches on ``lvds_tx`` are described in the common-mode loop page. Not covered yet: the offset of the whole loop with mismatch in the stage.

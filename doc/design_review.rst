@@ -53,7 +53,7 @@ Findings
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium
      - The binding row is the VOS overshoot after a common-mode current step into both outputs, with the line and with bare pads. The open-loop margin becomes a design figure.
-     - The amplifier ``lvds_cmamp`` is built and clean in DRC, LVS and extraction. ``blocks/lvds_tx/cmfb_loop.py`` breaks the loop at the pair's sensing gate on the rendered schematics of ``lvds_stage`` and ``lvds_cmamp`` and gives at least 81° with 60 pF on each output and 102° with bare pads at all five corners, with the crossover under 490 kHz (``doc/cmamp.rst``). The overshoot row (at most 25 %) waits for the ``cmfb`` bench of ``lvds_tx``, listed in ``signoff/pending`` as row:cmfb_overshoot.
+     - The amplifier ``lvds_cmamp`` is built and clean in DRC, LVS and extraction. ``blocks/lvds_tx/cmfb_loop.py`` breaks the loop at the pair's sensing gate on the rendered schematics of ``lvds_stage`` and ``lvds_cmamp``, with the test load's 50 cm LTRA line, package parts and termination on the outputs, and with bare pads. It gives 81.2° to 82.9° with the line and 102.3° to 103.6° with bare pads at all five corners, with the crossover under 490 kHz and the line's resonances 27 dB or more under 0 dB (``doc/cmfb.rst``). The binding rows ``cmfb_overshoot`` (through the test load) and ``cmfb_overshoot_pads`` (bare pads) hold the overshoot after a common-mode current step to at most 25 % on the extracted ``lvds_tx``, and are met at all five corners (worst 0.064 % and 0.172 %, both at ss_hot).
    * - DR8
      - In rppd, R1 to R3 need about 3,750 µm² of resistor body, more than the whole 60 µm × 60 µm cell. At 0.35 µA the cell draws 5.4 µW at ss_hot, over the specification's 5 µW stretch limit.
      - medium
@@ -105,4 +105,4 @@ The rule adopted applies to the part that is not built yet.
      - After a load current step VOS returns almost to where it began. Overshoot as a share of VOS passes a ringing loop, and as a share of the settled change it fails a well-damped one.
      - medium
      - ``overshoot_pct`` is the first swing past settled VOS on the opposite side divided by the initial peak, both measured from settled VOS, against the same limit.
-     - Not built yet, listed in ``signoff/pending`` as review:6.
+     - ``glaprim/checks/overshoot.py`` measures it so, as the post script of the ``cmfb`` and ``cmfb_pads`` benches, and ``tests/test_overshoot.py`` holds it to the hand overshoot of second-order responses, to waveforms at 24 % and 26 %, and to ngspice ``meas`` on a simulated RLC tank. The rows ``cmfb_overshoot`` and ``cmfb_overshoot_pads`` are met at all five corners (``doc/cmfb.rst``).

@@ -152,6 +152,14 @@ def test_a_run_too_short_after_the_step_fails():
         overshoot.measure(sampled(lambda t: 20e-3 * math.exp(-t / 500e-9), stop=2.5e-6))
 
 
+def test_too_few_points_at_the_end_fail():
+    columns = sampled(ringing(0.5), dt=10e-9)
+    keep = [k for k, t in enumerate(columns["time"]) if t < STOP - 1.5e-6 or t == columns["time"][-1]]
+    thin = {name: [values[k] for k in keep] for name, values in columns.items()}
+    with pytest.raises(overshoot.WaveformError, match="fewer than two points"):
+        overshoot.measure(thin)
+
+
 def test_more_than_one_step_fails():
     columns = sampled(ringing(0.5))
     columns["v(kick)"] = [1.0 if 1e-6 <= t < 5e-6 or t >= 9e-6 else 0.0 for t in columns["time"]]

@@ -90,6 +90,8 @@ def response(time, vos, step, band=BAND, tail=TAIL):
 
     # settled vos: trapezoidal mean of the last stretch, which must be flat
     last = [k for k in range(len(time)) if time[k] >= end - tail]
+    if len(last) < 2:
+        raise WaveformError(f"fewer than two points in the last {tail * 1e9:.0f} ns")
     area = sum((time[k] - time[k - 1]) * (vos[k] + vos[k - 1]) / 2 for k in last[1:])
     settled = area / (time[last[-1]] - time[last[0]])
     spread = max(vos[k] for k in last) - min(vos[k] for k in last)
