@@ -160,7 +160,7 @@ A response that still decays through the last 1 µs crosses the mean of that str
 Results
 ~~~~~~~
 
-The table is from ``signoff sim signoff/lvds_tx.toml cmfb cmfb_pads -j 3 --out build/signoff/cmfb_sim`` at commit 1b1597f, on the netlist extracted with wire resistance and capacitance. Both rows hold at most 25 %, set before the first run. Every figure is met at every corner.
+The table is from ``signoff sim signoff/lvds_tx.toml cmfb cmfb_pads -j 3 --out build/signoff/cmfb_sim`` at commit 1b1597f, on the netlist extracted with wire resistance and capacitance. ``signoff run signoff/lvds_tx.toml --only spec -j 3`` at commit 48f85e8, which changed only comments in the decks, gave the same overshoot and settling figures at every corner, with peaks within 0.003 mV of these. Its spec group ended OPEN with 24 of 31 items passed, the seven others being rows listed in ``signoff/pending``, and took 3,123 s on 3 cores of the loaded machine. Both rows hold the overshoot to at most 25 %, a limit set before the first run, and both are met at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ from pathlib import Path
 from glaprim import loop, sim
 
 TEST_LOAD = Path(__file__).parent / "benches" / "test_load.sp"
-# bare pads, or the test load: 50 cm of LTRA line on each output with its package parts and termination
+# bare pads, or the test load with its 50 cm LTRA line, package parts and termination
 LOADS = {
     "bare": "rload outp outn 100\ncloadp outp 0 0.5p\ncloadn outn 0 0.5p",
     "line": f".include {TEST_LOAD.resolve()}\nxload outp outn rxp rxn test_load",
