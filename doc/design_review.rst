@@ -38,7 +38,7 @@ Findings
      - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
      - medium
      - Both pairs switch at the same instant, and make-before-break comes from overlap within each pair.
-     - ``lvds_predriver`` switches both pairs from one ``din`` with overlap within each pair, and its rows in ``signoff/lvds_tx.toml`` hold the P to N skew under 20 ps at tt and a positive overlap in each pair at every corner (``doc/predriver.rst``). It is placed in ``lvds_tx`` (``doc/lvds_tx.rst``). The edges themselves wait for the ``edge`` bench, listed in ``signoff/pending`` as spec:rise and spec:fall.
+     - ``lvds_predriver`` switches both pairs from one ``din`` with overlap within each pair, and its rows in ``signoff/lvds_tx.toml`` hold the P to N skew under 20 ps at tt and a positive overlap in each pair at every corner (``doc/predriver.rst``). It is placed in ``lvds_tx`` (``doc/lvds_tx.rst``). The ``edge`` bench on the extracted ``lvds_tx`` meets the rows ``rise`` and ``fall`` at all five corners, with 20 to 80 % differential edges at the termination of at most 104.6 ps and 72.6 ps against 350 ps (``doc/edge.rst``). Its ``din`` still drives the pre-driver at 3.3 V, and the edges through the level shifter wait for part:level_shifter.
    * - DR5
      - A fault patch that halves the unit width shared by the mirror reference and outputs keeps the ratio at 140. The tail moves from 3.60 to 3.57 mA, VOD stays near 355 mV and the fault is never caught.
      - medium
@@ -48,7 +48,7 @@ Findings
      - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
      - medium
      - The crossing study adds ss and sf at -40 °C and 125 °C with ``vdd`` 3.6 V and ``vddl`` 1.08 V and runs the ``edge`` bench there. The ``dc`` bench reaches its states by a transient on ``din``.
-     - Not built yet, listed in ``signoff/pending`` as row:dcd and row:startup. The ``edge`` bench will print ``dcd_ps`` (at most 30 ps) at those crossings, and the ``startup`` bench will run its 1 ms ramp at ss, -40 °C and 3.0 V.
+     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx`` (at most 11.5 ps, ``doc/edge.rst``). The level shifter is not placed yet (part:level_shifter), so the bench cannot yet show a latch that fails to flip, and its runs at the crossings wait for study:crossings. The ``startup`` bench, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V.
    * - DR7
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium

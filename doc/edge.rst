@@ -1,0 +1,115 @@
+Edge testbench
+==============
+
+The ``edge`` testbench measures the differential edges of ``lvds_tx`` where a receiver sees them, at the 100 Ω termination at the far end of the test load. It gives the slowest 20 to 80 % rise and fall time of the differential voltage and the duty-cycle distortion of a square wave. The deck is ``blocks/lvds_tx/benches/edge.sp`` and the measurement is ``glaprim/checks/edge.py``, which runs as the bench's post script.
+
+Testbench
+---------
+
+``lvds_tx`` drives the test load (``blocks/lvds_tx/benches/test_load.sp``) with 50 cm of LTRA line, the package parasitics and 100 Ω between ``rxp`` and ``rxn``. ``vdd`` is the corner's supply and ``vbg`` is an ideal source at the ``ptat_bias`` sizing's value for the corner, as in the ``dc`` testbench.
+
+``din`` is an ideal source with 50 ps edges that swings from 0 V to the parameter ``din_high``. The transient starts from the operating point with ``din`` low. Five pulses of 5 ns from 0.5 ns give two lead-in bits (1, 0) and the eight measured bits 1, 0, 1, 0, 1, 0, 1, 0, after which ``din`` stays low. The lead-in bits put the line and its reflections into the same state before the first measured edge as before every later one. The run stops at 54 ns with a maximum step of 10 ps, because the last bit reaches the termination about 3.4 ns after ``din`` and its level is read up to 4.5 ns after its edge. The deck writes ``time``, ``v(din)``, ``v(rxp)`` and ``v(rxn)`` to ``edge.txt`` in the run folder.
+
+Until the level shifter is placed, ``din`` drives the pre-driver directly, so ``din_high`` is ``{vdd}``. With the level shifter, ``din_high`` becomes ``{vddl}`` and the instance gains the ``vddl`` pin, which the deck already supplies from the corner's ``vddl``.
+
+On the schematic at tt the 10 ps step reads the rise 0.2 ps, the fall 0.7 ps and the distortion 0.5 ps slower than a 2 ps step (62.39 against 62.15 ps, 45.24 against 44.55 ps, 9.06 against 8.59 ps). A 20 ps step reads them 1.7, 3.1 and 1.9 ps slower, and a 50 ps step 9.6, 16.1 and 4.4 ps slower. These runs used ``glaprim.sim`` with the deck's ``tran`` line changed and are not part of the flow.
+
+Measurement
+-----------
+
+The script takes the crossings of ``din`` at the middle of its range. The first two are lead-in, and the next eight are measured. The bit time T is the shortest interval between ``din`` crossings.
+
+Each measured ``din`` edge must be followed, before the next ``din`` edge, by exactly one 0 V crossing of v(rxp) − v(rxn) in the same direction, since ``din`` high puts ``rxp`` above ``rxn``. A rise is therefore a differential edge going up after a rising ``din``. The settled level before an edge is the time-weighted mean of the differential voltage from 0.4 T to 0.1 T before its 0 V crossing, and the settled level after it is the mean from 0.6 T to 0.9 T after the crossing. The two levels must lie on opposite sides of 0 V in the direction of ``din``. Note that the lossy line makes the level creep by about 20 mV over a bit, so the settled levels are means over these windows, not the final value.
+
+The 20 % and 80 % levels lie at 20 % and 80 % of the span between the two settled levels. For a rise the script takes the first crossing of the 80 % level after 0.1 T before the 0 V crossing, and the last crossing of the 20 % level before that. A fall is timed from the 80 % level to the 20 % level in the same way. Ringing after the edge is not counted. ``rise_ps`` and ``fall_ps`` are the slowest of the four rises and of the four falls.
+
+The eight 0 V crossings bound seven bits, alternately high and low. For every two adjacent bits the distortion is \|T_high − T_low\| / 2, and ``dcd_ps`` is the largest over the pattern. ``din`` has an exact 50 % duty cycle, so a distortion D means that the high bits last T + D and the low bits T − D.
+
+The script fails with a message and a non-zero exit when the file is missing, empty or has a line that is no number or has the wrong number of columns, a column is missing, a value is not finite, ``din`` has fewer than ten edges, a ``din`` edge is followed by no or several 0 V crossings, the output goes the wrong way, the file ends before a settled window, or an edge does not cross its 20 % or 80 % level inside its bit.
+
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - kind
+   * - ``rise``
+     - ``edge.rise_ps``
+     - at most 350 ps
+     - specification
+   * - ``fall``
+     - ``edge.fall_ps``
+     - at most 350 ps
+     - specification
+   * - ``dcd``
+     - ``edge.dcd_ps``
+     - at most 30 ps
+     - project, written before the first run
+
+Results
+-------
+
+The figures are from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` at commit fd09f7f, on the extracted ``lvds_tx`` with wire resistance and capacitance. The swing is the settled level after the first measured rise, and the delay runs from the first measured ``din`` edge to the 0 V crossing it causes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise (ps)
+     - fall (ps)
+     - ``dcd`` (ps)
+     - swing (mV)
+     - delay (ns)
+     - CPU time (s)
+   * - tt
+     - 100.2
+     - 55.1
+     - 4.2
+     - ±349
+     - 3.38
+     - 192
+   * - ss_hot
+     - 97.4
+     - 72.6
+     - 6.8
+     - ±306
+     - 3.52
+     - 191
+   * - ff_cold
+     - 104.6
+     - 58.4
+     - 0.7
+     - ±400
+     - 3.31
+     - 241
+   * - sf
+     - 102.2
+     - 55.9
+     - 2.6
+     - ±351
+     - 3.38
+     - 189
+   * - fs
+     - 100.2
+     - 55.0
+     - 11.5
+     - ±348
+     - 3.38
+     - 184
+
+All three rows are met at every corner. Each of the four rises and each of the four falls of a run agree within 0.2 ps. On the extracted cell the rise is about 45 ps slower than the fall at tt, while on the schematic the two are 62 and 45 ps.
+
+The CPU time is that of the single ngspice thread of each run. The machine was shared at a load of 14 to 18 on 8 cores, so each run took about twice as long in wall time (372 to 516 s). One run takes three to four times the 60 s budget of an extracted ``edge`` run in glaprim architecture, section Flow and CI, and the overrun is listed in ``signoff/pending``. The time grows with the number of time points at the 10 ps step, 3.4 to 4.5 s of CPU time per ns of simulated time on the extracted cell.
+
+Verification
+------------
+
+``tests/test_edge.py`` checks the script on synthetic waveforms of the bench's shape: straight and first-order edges of 80 ps, a slow and a fast rise in both orders and the same for falls, rises and falls of different times that must not be exchanged, and one late edge early and late in the pattern for the distortion. Straight edges of 349 ps and 351 ps for the rise and for the fall, and falls moved by 29 ps and 31 ps for the distortion, are judged by comparing the printed figure with the limit read from the configuration. An inverted output, a lost bit, a waveform that ends early, a missing file, an empty file, a missing column, a NaN, a garbled number and a short line must all fail. One case runs the script as the post script through ``SIGNOFF_DIR``.
+
+The same test file runs the bench on the schematic at tt through ``glaprim.sim`` and measures the first measured rise and fall again with ngspice ``meas``, with the same windows and levels. ``meas`` gave 62.35 ps and 45.24 ps, and the script 62.355 ps and 45.234 ps. The test allows 0.5 ps, which catches a factor of 2 and a rise taken for a fall.
+
+The level shifter is not placed yet, so this bench cannot yet show a latch that fails to flip or the level shifter's distortion. The runs at the crossings wait for the crossing study.
