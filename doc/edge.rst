@@ -12,7 +12,7 @@ Testbench
 
 Until the level shifter is placed, ``din`` drives the pre-driver directly, so ``din_high`` is ``{vdd}``. With the level shifter, ``din_high`` becomes ``{vddl}`` and the instance gains the ``vddl`` pin, which the deck already supplies from the corner's ``vddl``.
 
-On the schematic at tt the 10 ps step reads the rise 0.2 ps, the fall 0.7 ps and the distortion 0.5 ps slower than a 2 ps step (62.39 against 62.15 ps, 45.24 against 44.55 ps, 9.06 against 8.59 ps). A 20 ps step reads them 1.7, 3.1 and 1.9 ps slower, and a 50 ps step 9.6, 16.1 and 4.4 ps slower. These runs used ``glaprim.sim`` with the deck's ``tran`` line changed and are not part of the flow.
+On the schematic at tt the 10 ps step reads the rise 0.2 ps, the fall 0.7 ps and the distortion 0.5 ps slower than a 2 ps step (62.39 against 62.15 ps, 45.24 against 44.55 ps, 9.06 against 8.59 ps). A 20 ps step reads them 1.7, 3.1 and 1.9 ps slower, and a 50 ps step 9.6, 16.1 and 4.4 ps slower. These runs used ``glaprim.sim`` on the schematic of commit fd09f7f with the deck's ``tran`` line changed, from a script that is not kept.
 
 Measurement
 -----------
@@ -110,6 +110,6 @@ Verification
 
 ``tests/test_edge.py`` checks the script on synthetic waveforms of the bench's shape: straight and first-order edges of 80 ps, a slow and a fast rise in both orders and the same for falls, rises and falls of different times that must not be exchanged, and one late edge early and late in the pattern for the distortion. Straight edges of 349 ps and 351 ps for the rise and for the fall, and falls moved by 29 ps and 31 ps for the distortion, are judged by comparing the printed figure with the limit read from the configuration. An inverted output, a lost bit, a waveform that ends early, a missing file, an empty file, a missing column, a NaN, a garbled number and a short line must all fail. One case runs the script as the post script through ``SIGNOFF_DIR``.
 
-The same test file runs the bench on the schematic at tt through ``glaprim.sim`` and measures the first measured rise and fall again with ngspice ``meas``, with the same windows and levels. ``meas`` gave 62.35 ps and 45.24 ps, and the script 62.355 ps and 45.234 ps. The test allows 0.5 ps, which catches a factor of 2 and a rise taken for a fall.
+The same test file runs the bench on the schematic at tt through ``glaprim.sim`` and measures the first measured rise and fall again with ngspice ``meas``, with the same windows and levels. On the schematic of commit bfba1ee ``meas`` gave 62.35 ps and 45.24 ps, and the script 62.355 ps and 45.234 ps. The test allows 0.5 ps, which catches a factor of 2 and a rise taken for a fall.
 
 The level shifter is not placed yet, so this bench cannot yet show a latch that fails to flip or the level shifter's distortion. The runs at the crossings wait for the crossing study.
