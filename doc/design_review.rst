@@ -33,7 +33,7 @@ Findings
      - The CI budget assumed 8 cores, but a runner may have only 2. With the LTRA line the cost of a transient grows with the square of its time points, so an enable bench of 10 µs at a 10 ps step would take hours per corner.
      - high
      - Every budget is stated for 2 cores. Each bench states its stop time and maximum step, and the 1 ms start-up ramp runs without the line. A fault build remakes only the cells its patch touches.
-     - The wall time of every CI step is recorded in the closing note of each change, and every bench states its stop time and maximum step. The only benches so far are the ``stage`` bench (DC operating points) and the mirror benches of the primitives.
+     - The wall time of every CI step is recorded in the closing note of each change, and every bench states its stop time and maximum step. The ``eye`` bench runs 144 UI at a maximum step of 10 ps. On the extracted ``lvds_tx`` it took 490 to 530 s of CPU per corner at 1 Gbit/s and 360 to 420 s at 1.6 Gbit/s on one thread, far over its budget of 90 s, and the overrun is listed in ``signoff/pending`` as budget:eye with the options to shorten it (``doc/eye.rst``).
    * - DR4
      - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
      - medium
@@ -80,7 +80,7 @@ The rule adopted applies to the part that is not built yet.
      - The eye rows pass when the transmitter loses bits or inverts the data. The eye script reads only the termination waveform, so a bit dropped by a slow level shifter at ss_hot reads as a good bit of the other value. An extra inverter swaps ``outp`` and ``outn`` unseen, because VOD is a magnitude and the eye is symmetric.
      - high
      - The eye script is given the sent PRBS7 bits, classes each received bit by its sent value after one fixed delay, and fails on any wrong bit. ``din`` high means ``outp`` above ``outn``.
-     - Not built yet, listed in ``signoff/pending`` as review:1.
+     - ``glaprim/checks/eye.py`` reads the sent bits from the generator of the bench's ``din`` source, finds one delay, and prints ``bit_errors``, which the project row ``bit_errors`` (at most 0) holds at every corner. ``tests/test_eye.py`` counts a lost lone bit as one error and an inverted output as more than 50, and ``doc/eye.rst`` gives the figures after extraction. After extraction no bit was wrong at any of the five corners, at 1 Gbit/s and at 1.6 Gbit/s.
    * - 2
      - The start-up row passes when the bias core never starts. A dead core leaves ``vptat`` near 0 V and VOS flat, which counts as settled to its own final value at once. The enable row has the same weakness.
      - high
@@ -90,7 +90,7 @@ The rule adopted applies to the part that is not built yet.
      - At ss, -40 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the crossing study runs only the ``dc`` and ``edge`` benches with 5 ns bits. A level shifter of 1.5 ns passes there, although a lone 1 ns bit is lost.
      - medium
      - The ``eye`` bench also runs at 1 Gbit/s at the four crossings with ``vdd`` 3.6 V and ``vddl`` 1.08 V, and the received bits are compared with the sent bits.
-     - Not built yet, listed in ``signoff/pending`` as review:3.
+     - The ``eye`` bench and its bit comparison are built (``doc/eye.rst``). The crossing runs wait for the level shifter, because ``din`` still swings to ``vdd``, and stay listed in ``signoff/pending`` as review:3.
    * - 4
      - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
      - high

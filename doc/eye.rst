@@ -1,0 +1,230 @@
+Eye testbench
+=============
+
+The ``eye`` testbench (``blocks/lvds_tx/benches/eye.sp``) drives ``din`` of ``lvds_tx`` with PRBS7 and loads the outputs with the test load, 50 cm of LTRA line with the package parasitics and 100 Ω across the receiver pins. The eye script ``glaprim/checks/eye.py`` runs after each simulation as the bench's ``post`` step. It compares every received bit with the sent bit and prints the eye height, the eye width, the number of wrong bits and the mean ``vdd`` current.
+
+Testbench
+---------
+
+``din`` carries 16 bits of lead-in and then one 127-bit period of PRBS7 (x^7 + x^6 + 1, register loaded with all ones). The lead-in repeats the last 16 bits of the period, so the stream is periodic and every received bit has the history it would have in an endless PRBS7. The bits are placed on a grid of ``1/bitrate``, so a change of ``bitrate`` moves every edge, and each edge of ``din`` takes ``din_edge``. The line delays the stream by about 3.3 ns, so the simulation runs to 144 UI to receive the last bit of the period whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - use
+   * - ``bitrate``
+     - 1e9
+     - bit rate in bit/s; the stretch rows set 1.6e9
+   * - ``din_edge``
+     - 50 ps
+     - 0 to 100 % time of each ``din`` edge
+   * - ``din_high``
+     - ``{vdd}``
+     - high level of ``din``; becomes ``{vddl}`` with the level shifter
+   * - stop time
+     - 144 UI
+     - 16 UI of lead-in, 127 UI of pattern and 1 UI for the line delay
+   * - maximum step
+     - 10 ps
+     -
+
+The ``din`` source is written by ``python3 -m glaprim.checks.prbs`` into ``blocks/lvds_tx/benches/prbs7_din.inc``. Its times are expressions of ``bitrate`` and ``din_edge`` and its levels are 0 and ``din_high``. The file is committed, and a test holds it equal to the generator's output. The eye script draws its sent bits from the same generator.
+
+``vbg`` is an ideal source at the ``ptat_bias`` sizing's value for the corner, as in the ``dc`` testbench. The bench writes ``eye.txt`` into its run folder with ``wrdata``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - content
+   * - ``time``
+     - simulation time points, unchanged
+   * - ``v(rxp)``, ``v(rxn)``
+     - receiver pins at the termination
+   * - ``v(din)``
+     - the driven input
+   * - ``i(vsup)``
+     - current of the ``vdd`` source (negative when it delivers current)
+   * - ``bitrate``
+     - the deck's ``bitrate`` parameter, repeated on every line
+
+The bit rate reaches the script only through this column, so the deck holds the one value.
+
+Eye script
+----------
+
+The script reads the columns above and the sent stream from ``glaprim.checks.prbs``. It first samples ``v(din)`` at the middle of each of the 143 bits and stops with an error if any bit differs from the stream, because the bench and the script would then disagree about what was sent.
+
+The differential signal is ``v(rxp) − v(rxn)``, so a one must arrive positive (``din`` high means ``outp`` above ``outn``). The 127 compared bits are the first whole period whose received bits start at or after 16 UI. The delay from ``din`` to the receiver is found once: every delay from 0 to 16 UI in steps of UI/100 is tried, each compared bit is read by its sign at the middle of its received UI, and the delay with the most bits that agree with the sent stream is kept. Where many delays agree equally, the middle of the longest run of them is taken, which is the horizontal middle of the eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ``bit_errors``
+     - the number of the 127 compared bits whose sign at the middle of the UI differs from the sent bit, after the one delay
+   * - ``height_mv``
+     - at each sampling phase from 0 to 1 UI in steps of UI/100, the smallest level of a sent one minus the largest level of a sent zero, over all 127 bits; the figure is the largest of these over the phases
+   * - ``width_ui``
+     - 1 UI minus the peak-to-peak spread of the 0 V crossings of the differential signal within the 127 received bits, each crossing taken modulo the UI about the bit boundary
+   * - ``idd_ma``
+     - mean current delivered by the ``vdd`` source from 16 UI to 143 UI, while ``din`` carries the pattern, integrated over the simulation's own time points
+
+Both the height and the width are set by the worst bit and the worst crossing of the pattern, never by a mean. A lost bit is counted in ``bit_errors``, and its level falls on the wrong side, so the height drops to 0 V or below. An inverted output agrees with the sent stream in at most about half the bits at any delay, and gives more than 50 errors. A crossing in the middle of a UI spreads the crossings over nearly a whole UI, so the width falls to about 0. If the differential signal never crosses 0 V, the width is printed as 0.
+
+A missing file, an empty file, a missing column, a line with a wrong field count or with a field that is no number, a NaN, a falling time, a waveform that ends before 144 UI and a ``din`` that does not carry the stream each end the script with a message on stderr and exit status 1, so the run gives no figure. Up to ten wrong bits are listed as comment lines in the run's ``post.log``.
+
+``idd_ma`` is the current of the ``vdd`` pin alone. Today ``din`` swings to ``vdd`` and no level shifter is placed, so the figure leaves out the level shifter's current. The Budgets table of the glaprim architecture gives the pre-driver and the level shifter together 0.7 mA at tt and 1.4 mA at ff_cold.
+
+Tests
+-----
+
+``tests/test_eye.py`` builds piecewise-linear received waveforms whose figures are known by hand, writes them in the bench's file format where the file matters, and checks the script against them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - expected
+   * - clean eye, levels ±350 mV, edges of 0.05 UI
+     - 700 mV, 1.0 UI, no error, the supply current of the pattern window alone
+   * - a lone one at 120 mV with its edges moved in by 0.1 UI and 0.08 UI, early (bit 22) or late (bit 130)
+     - 470 mV and 0.82 UI in both places
+   * - that narrow UI and a milder one (200 mV, 0.05 UI and 0.04 UI), in both orders
+     - 470 mV and 0.82 UI in both orders
+   * - levels ±99.5 mV and ±100.5 mV
+     - 199 mV and 201 mV
+   * - one boundary 0.155 UI late and another 0.155 UI early, then 0.145 UI
+     - 0.69 UI and 0.71 UI
+   * - the lone one at bit 22 lost
+     - one error, at bit 22, and a height of 0 mV
+   * - every received bit inverted
+     - more than 50 errors and a negative height
+   * - missing column, NaN, empty file, missing file, unparsed field, short line, falling time
+     - exit status 1 with the reason on stderr
+   * - ``din`` with one bit flipped, a bit rate column twice too high, a run cut at 140 UI
+     - an error naming the cause
+
+The script's height and width were compared once with ngspice ``meas`` on a simulated waveform. ``test_against_ngspice_meas`` runs the bench on the schematic at tt, has the script read ``eye.txt``, and loads the same run's raw file into a second ngspice session. That session measures the differential signal with ``meas ... find ... at=`` at the script's sampling instant in each of the 127 bits and every 0 V crossing with ``meas ... when ... cross=``. The smallest one minus the largest zero agrees with the script's height within 0.5 mV, every one is positive and every zero negative, and the spread of the 64 measured crossings gives the script's width within 0.002 UI.
+
+Results
+-------
+
+The figures at 1 Gbit/s below come from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` in the working tree at commit 0ae7aac, on the extracted ``lvds_tx`` with wire resistance and capacitance. The figures are those of each run's ``post.log``. The rows ``eye_height``, ``eye_width``, ``idd`` and ``bit_errors`` are met at every corner, and no bit was wrong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``height_mv``
+     - ``width_ui``
+     - ``bit_errors``
+     - ``idd_ma``
+     - delay (ns)
+   * - tt
+     - 676.2
+     - 0.987
+     - 0
+     - 4.648
+     - 3.38
+   * - ss_hot
+     - 593.6
+     - 0.984
+     - 0
+     - 4.076
+     - 3.52
+   * - ff_cold
+     - 775.0
+     - 0.992
+     - 0
+     - 5.319
+     - 3.30
+   * - sf
+     - 679.4
+     - 0.987
+     - 0
+     - 4.673
+     - 3.38
+   * - fs
+     - 673.3
+     - 0.981
+     - 0
+     - 4.624
+     - 3.38
+
+The eye spans both logic levels, so its height is compared with twice VOD. At tt it is 93 % of twice the 363.9 mV that the ``dc`` bench gives with 100 Ω at the pins, and it follows the tail current from ss_hot to ff_cold. The script's best sampling phase lies 0.28 to 0.30 UI into the received bit at every corner. At tt the opening stays within 7 mV of its best from 0.3 to 0.7 UI, so the choice of phase hardly matters. The ``idd`` row holds with 0.7 mA to spare at ff_cold, but the level shifter's current is not in it yet.
+
+The figures at 1.6 Gbit/s come from ``signoff sim signoff/lvds_tx.toml eye --at bitrate=1.6e9`` on the same extracted netlist at commit 0ae7aac, ss_hot alone and the other four corners with ``--corner tt,ff_cold,sf,fs -j 2``. The stretch rows ``eye_height_1g6`` and ``eye_width_1g6`` were met at every corner, again with no wrong bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``height_mv``
+     - ``width_ui``
+     - ``bit_errors``
+     - ``idd_ma``
+   * - tt
+     - 680.8
+     - 0.984
+     - 0
+     - 4.919
+   * - ss_hot
+     - 596.8
+     - 0.962
+     - 0
+     - 4.307
+   * - ff_cold
+     - 779.3
+     - 0.994
+     - 0
+     - 5.627
+   * - sf
+     - 684.0
+     - 0.990
+     - 0
+     - 4.942
+   * - fs
+     - 677.7
+     - 0.972
+     - 0
+     - 4.896
+
+At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (ss_hot). The supply current rises with the toggle rate, by 0.3 mA at ff_cold.
+
+Run time
+--------
+
+The times below are the CPU seconds of each single-thread ngspice run of the sign-off run and of the ``signoff sim`` runs above, read from the process table while they ran. The machine had 8 cores and carried 15 to 32 runnable processes of other work at the time, so the figures are an upper bound for an idle core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 Gbit/s, 144 UI (s)
+     - 1.6 Gbit/s, 144 UI (s)
+   * - tt
+     - about 505
+     - about 390
+   * - ss_hot
+     - about 490
+     - about 420
+   * - ff_cold
+     - about 505
+     - about 385
+   * - sf
+     - 512
+     - about 360
+   * - fs
+     - 531
+     - about 365
+
+Every run is far over the budget of 90 s on one thread, and the ten runs of a sign-off take about 75 minutes of one core, about 37 minutes on the 2 cores of CI. The overrun is listed in ``signoff/pending`` as budget:eye. The bench has not been shortened yet. Two measurements show what can be gained without touching a row:
+
+- The same extracted deck at tt with ``.options klu`` took 206 s of CPU and gave the same height, width and ``idd`` within 0.01 mV, 0.0001 UI and 0.0001 mA. The kit's own start-up file warns that KLU does not work for every simulation.
+- On the schematic at tt, a maximum step of 20 ps instead of 10 ps took 18 s instead of 33 s and gave 683.8 mV and 0.984 UI instead of 684.6 mV and 0.985 UI.
+
+The pattern cannot be cut, because the specification asks for PRBS7. The schematic run takes about 33 s at tt and 1 Gbit/s, so the extracted netlist's size, not the line, sets the cost.
