@@ -33,7 +33,7 @@ Findings
      - The CI budget assumed 8 cores, but a runner may have only 2. With the LTRA line the cost of a transient grows with the square of its time points, so an enable bench of 10 µs at a 10 ps step would take hours per corner.
      - high
      - Every budget is stated for 2 cores. Each bench states its stop time and maximum step, and the 1 ms start-up ramp runs without the line. A fault build remakes only the cells its patch touches.
-     - The wall time of every CI step is recorded in the closing note of each change, and every bench states its stop time and maximum step. The ``eye`` bench runs 144 UI at a maximum step of 10 ps. On the extracted ``lvds_tx`` it took 490 to 530 s of CPU per corner at 1 Gbit/s and 360 to 420 s at 1.6 Gbit/s on one thread, far over its budget of 90 s, and the overrun is listed in ``signoff/pending`` as budget:eye with the options to shorten it (``doc/eye.rst``).
+     - The wall time of every CI step is recorded in the closing note of each change, and every bench states its stop time and maximum step. The ``eye`` bench runs 144 UI at a maximum step of 10 ps. On the extracted ``lvds_tx`` it took 490 to 530 s of CPU per corner at 1 Gbit/s and about 300 s at 1.6 Gbit/s on one thread, far over its budget of 90 s, and the overrun is listed in ``signoff/pending`` as budget:eye with the options to shorten it (``doc/eye.rst``).
    * - DR4
      - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
      - medium

@@ -157,7 +157,7 @@ The figures at 1 Gbit/s below come from ``signoff run signoff/lvds_tx.toml --onl
 
 The eye spans both logic levels, so its height is compared with twice VOD. At tt it is 93 % of twice the 363.9 mV that the ``dc`` bench gives with 100 Ω at the pins, and it follows the tail current from ss_hot to ff_cold. The script's best sampling phase lies 0.28 to 0.30 UI into the received bit at every corner. At tt the opening stays within 7 mV of its best from 0.3 to 0.7 UI, so the choice of phase hardly matters. The ``idd`` row holds with 0.7 mA to spare at ff_cold, but the level shifter's current is not in it yet.
 
-The figures at 1.6 Gbit/s come from ``signoff sim signoff/lvds_tx.toml eye --at bitrate=1.6e9`` on the same extracted netlist at commit 0ae7aac, ss_hot alone and the other four corners with ``--corner tt,ff_cold,sf,fs -j 2``. The stretch rows ``eye_height_1g6`` and ``eye_width_1g6`` were met at every corner, again with no wrong bit.
+The figures at 1.6 Gbit/s come from the same sign-off run, which runs the stretch rows ``eye_height_1g6`` and ``eye_width_1g6`` with ``bitrate = 1.6e9``. Both were met at every corner, again with no wrong bit. Earlier runs of ``signoff sim signoff/lvds_tx.toml eye --at bitrate=1.6e9`` on the same extracted netlist gave the same figures within 0.5 mV and 0.0003 UI.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +173,8 @@ The figures at 1.6 Gbit/s come from ``signoff sim signoff/lvds_tx.toml eye --at 
      - 0
      - 4.919
    * - ss_hot
-     - 596.8
-     - 0.962
+     - 597.2
+     - 0.963
      - 0
      - 4.307
    * - ff_cold
@@ -198,7 +198,7 @@ At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (s
 Run time
 --------
 
-The times below are the CPU seconds of each single-thread ngspice run of the sign-off run and of the ``signoff sim`` runs above, read from the process table while they ran. The machine had 8 cores and carried 15 to 32 runnable processes of other work at the time, so the figures are an upper bound for an idle core.
+The times below are the CPU seconds of each single-thread ngspice run of the sign-off run, read from the process table while they ran. The machine had 8 cores and carried other work, 15 to 32 runnable processes during the runs at 1 Gbit/s and about 15 during those at 1.6 Gbit/s, so the figures are an upper bound for an idle core. The same tt run at 1.6 Gbit/s took about 390 s under the heavier load.
 
 .. list-table::
    :header-rows: 1
@@ -208,23 +208,23 @@ The times below are the CPU seconds of each single-thread ngspice run of the sig
      - 1.6 Gbit/s, 144 UI (s)
    * - tt
      - about 505
-     - about 390
+     - about 296
    * - ss_hot
      - about 490
-     - about 420
+     - about 297
    * - ff_cold
      - about 505
-     - about 385
+     - about 309
    * - sf
      - 512
-     - about 360
+     - about 313
    * - fs
      - 531
-     - about 365
+     - about 295
 
-Every run is far over the budget of 90 s on one thread, and the ten runs of a sign-off take about 75 minutes of one core, about 37 minutes on the 2 cores of CI. The overrun is listed in ``signoff/pending`` as budget:eye. The bench has not been shortened yet. Two measurements show what can be gained without touching a row:
+Every run is far over the budget of 90 s on one thread, and the ten runs of a sign-off take about 68 minutes of one core, about 34 minutes on the 2 cores of CI. The overrun is listed in ``signoff/pending`` as budget:eye. The bench has not been shortened yet. Two measurements show what can be gained without touching a row:
 
-- The same extracted deck at tt with ``.options klu`` took 206 s of CPU and gave the same height, width and ``idd`` within 0.01 mV, 0.0001 UI and 0.0001 mA. The kit's own start-up file warns that KLU does not work for every simulation.
+- The same extracted deck at tt with ``.options klu`` took 206 s of CPU under the heavier load and gave the same height, width and ``idd`` within 0.01 mV, 0.0001 UI and 0.0001 mA. The kit's own start-up file warns that KLU does not work for every simulation.
 - On the schematic at tt, a maximum step of 20 ps instead of 10 ps took 18 s instead of 33 s and gave 683.8 mV and 0.984 UI instead of 684.6 mV and 0.985 UI.
 
 The pattern cannot be cut, because the specification asks for PRBS7. The schematic run takes about 33 s at tt and 1 Gbit/s, so the extracted netlist's size, not the line, sets the cost.
