@@ -113,7 +113,7 @@ The script's height and width were compared once with ngspice ``meas`` on a simu
 Results
 -------
 
-The figures at 1 Gbit/s below come from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` in the working tree at commit 0ae7aac, on the extracted ``lvds_tx`` with wire resistance and capacitance. The figures are those of each run's ``post.log``. The rows ``eye_height``, ``eye_width``, ``idd`` and ``bit_errors`` are met at every corner, and no bit was wrong.
+The figures at 1 Gbit/s below come from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` in the working tree at commit 0ae7aac, on the extracted ``lvds_tx`` with wire resistance and capacitance. Sign-off judged the rows ``eye_height``, ``eye_width``, ``idd`` and ``bit_errors`` met at every corner, and no bit was wrong. The run ended in SIGNOFF FAIL for its spec stage because ``signoff/pending`` still listed the eye rows that it met, besides the open rows of other parts, and those eye rows have since been removed.
 
 .. list-table::
    :header-rows: 1
