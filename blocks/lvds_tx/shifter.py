@@ -12,21 +12,22 @@ TRACK_PITCH = 0.9
 ROW_GAP = 1.6
 GROUP_GAP = 4.0
 CLEARANCE = 0.6
-BRIDGE = 1.2
+SAME_NET_GAP = 0.8
 # the n-wells of vddl and vdd and the thick-oxide edges keep this far apart
 WELL_GAP = 1.5
 
 # rows of each group from left to right; the groups are the four rings
 GROUPS = {
     "lv_n": ["inv_n", "pass_n", "pull_a", "pull_b"],
-    "hv_n": ["cascode_a", "cascode_b", "out_n", "out_b_n"],
+    "hv_n": ["cascode_a", "cascode_b", "out_n", "out_b_n", "bias_upper", "bias_lower"],
     "lv_p": ["inv_p", "pass_p"],
-    "hv_p": ["latch_a", "latch_b", "out_p", "out_b_p"],
+    "hv_p": ["latch_a", "latch_b", "out_p", "out_b_p", "bias_source"],
 }
 RING_NET = {"lv_n": "vss", "hv_n": "vss", "lv_p": "vddl", "hv_p": "vdd"}
 # where along a row its stacks sit, as a share of its width, so the verticals of one row stay apart
 SITES = {"G": 0.1, "D": 0.5, "S": 0.9}
-NETS = ["din", "din_b", "din_d", "vddl", "vss", "stack_a", "stack_b", "latch_a", "latch_b", "out", "out_b", "vdd"]
+NETS = ["din", "din_b", "din_d", "vddl", "vss", "stack_a", "stack_b", "bias", "bias_mid", "latch_a", "latch_b",
+        "out", "out_b", "vdd"]
 
 
 def lvds_shifter(parameters):
@@ -85,19 +86,42 @@ def lvds_shifter(parameters):
     # every other terminal up to its net's track
     reach = {net: [] for net in NETS}
 
+    def fits(net, x, y, layer, track):
+        # verticals of one net keep apart as well, so that no notch or crowded via is left between them
+        for xb, yb in reach[net]:
+            if abs(xb - x) < SAME_NET_GAP and (y - track) * (yb - track) > 0:
+                return False
+        if not router.stack_fits(net, x, y, layer, "metal3"):
+            return False
+        line = Rect(x - WIRE / 2, min(y, track) - WIRE / 2, x + WIRE / 2, max(y, track) + WIRE / 2)
+        if router.clash(net, "metal3", line):
+            return False
+        for via_layer, rect in router.stack_shapes(x, track, "metal3", "metal4"):
+            if any(router.clash(net, level, rect) for level in level_of(via_layer)):
+                return False
+        return True
+
     def drop(net, port, share):
+        """A stack on the port near share of its width, and a Metal3 vertical from it to the net's track."""
         rect = port.rect
-        near = rect.x0 + share * rect.width
-        x, y = router.site(net, port, "metal3", near=near)
         track = tracks[net]
+        y = snap(rect.center[1])
+        preferred = rect.x0 + share * rect.width
+        spots = [snap(rect.x0 + 0.2 + 0.05 * k) for k in range(int((rect.width - 0.4) / 0.05) + 1)]
+        spots = spots or [snap(rect.center[0])]
+        spots.sort(key=lambda x: abs(x - preferred))
+        # straight on through the track from a vertical of the same net on its other side, where the port allows
+        across = [xb for xb, yb in reach[net] if (y - track) * (yb - track) < 0 and rect.x0 + 0.2 <= xb <= rect.x1 - 0.2]
+        spots = across + spots
+        x = next((spot for spot in spots if fits(net, spot, y, port.layer, track)), None)
+        if x is None:
+            raise ValueError(f"no room on {port.name} ({port.layer}) for a drop of {net}")
+        router.stack(net, x, y, port.layer, "metal3")
         router.line(net, "metal3", [(x, y), (x, track)], WIRE)
-        # a vertical of the same net close by is joined to this one, so no notch or crowded via is left
-        close = [(xb, yb) for xb, yb in reach[net] if abs(xb - x) < BRIDGE]
+        # a vertical of the same net that ends on the track from the other side close by is joined on Metal3
+        close = [xb for xb, _ in reach[net] if abs(xb - x) < SAME_NET_GAP]
         if close:
-            xb, yb = close[0]
-            low = max(min(y, track), min(yb, track)) - WIRE / 2
-            high = min(max(y, track), max(yb, track)) + WIRE / 2
-            router.paint(net, "metal3", Rect(min(x, xb), low, max(x, xb), high))
+            router.line(net, "metal3", [(close[0], track), (x, track)], WIRE)
         else:
             router.via(net, x, track, "metal3", "metal4")
         reach[net].append((x, y))
@@ -117,7 +141,10 @@ def lvds_shifter(parameters):
         else:
             side = Rect(outer.x0, outer.y0, outer.x1, outer.y0 + ring)
         net = RING_NET[group]
-        drop(net, Port(net, "metal1", side), 0.5 if group.startswith("lv") else 0.1)
+        taken = [x for points in reach.values() for x, _ in points]
+        spots = [snap(side.x0 + 1.0 + 0.1 * k) for k in range(int((side.width - 2.0) / 0.1) + 1)]
+        spot = max(spots, key=lambda x: min((abs(x - t) for t in taken), default=0.0))
+        drop(net, Port(net, "metal1", side), (spot - side.x0) / side.width)
 
     # tracks, the ports on their left ends
     left = min(r.x0 for r in rings.values())

@@ -215,7 +215,11 @@ MAX_FINGER = 2.0
 LENGTH = {"p": 0.4, "n": 0.45}
 BIT = 5e-9
 EDGE = 50e-12
-PASS_SCALES = [0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0]
+# wiring of each net inside the pre-driver, from the extraction of its first layout (6.4 to 10.1 fF)
+PREDRIVER_WIRE = 8e-15
+# a1 drives a2 through a longer track than the pass gate drives b1, so its taper is steeper
+FIRST_FANOUT = 2.0
+PASS_SCALES = [0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0]
 SKEW_SCALES = [0.8, 1.0, 1.25, 1.4, 1.6, 1.8, 2.0, 2.4, 2.8]
 
 # name, kind, input, output for each of the shifter's outputs. The pass gate stands in for a1, so that
@@ -307,6 +311,8 @@ def chain_deck(corner, candidates, loads, periods=1):
                              f"w={size['total']:g}u l={LENGTH[channel]}u ng={size['fingers']}")
         for gate, terminals, model in loads:
             lines.append(f"xload{k}_{gate} {terminals.format(gate=net(gate))} {model}")
+        internal = sorted({drain for _, _, _, drain in PREDRIVER_STAGES} | {"din", "din_b"})
+        lines += [f"cwire{k}_{name} {net(name)} 0 {PREDRIVER_WIRE:g}" for name in internal]
         saved += [f"v({net(n)})" for n in ("pdrive_p", "ndrive_p", *edges.GATES)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:g} 0 2p", f"wrdata chain.txt {' '.join(saved)}", ".endc", ".end", ""]
@@ -369,7 +375,7 @@ def size_predriver(parameters, folder, corner_name="tt"):
     unit = gate_cap(1.0, PRE_RATIO)
     a2 = gate_cap(*hand["p_out"]) / FANOUT / unit
     b1 = gate_cap(*hand["n_out"]) / FANOUT / unit
-    a1 = gate_cap(a2, PRE_RATIO * a2) / FANOUT / unit
+    a1 = gate_cap(a2, PRE_RATIO * a2) / FIRST_FANOUT / unit
     stages = {}
     for side in PREDRIVER_SIDES:
         stages.update({
@@ -424,9 +430,9 @@ SHIFTER_VDDL = 1.08
 LV = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 LV_LENGTH = 0.13
 PULSE = 1e-9
-STACK_WIDTHS = [8.0, 12.0, 16.0, 20.0, 24.0]
-SHIFTER_TARGET = 900e-12
-LATCH_WIDTH = 1.5
+STACK_WIDTHS = [12.0, 16.0, 20.0, 24.0, 28.0]
+SHIFTER_TARGET = 700e-12
+LATCH_WIDTH = 3.0
 INPUT_INVERTER = (2.0, 4.0)
 # the output inverters switch low, so the slow rise of a latch node is seen early
 OUTPUT_INVERTER = (4.0, 1.2)
@@ -434,7 +440,7 @@ OUTPUT_INVERTER = (4.0, 1.2)
 SHIFTER_LOAD = 12e-15
 # wiring of each latch, stack and output node, from the extraction of the first layout (13.8 fF on a latch node)
 SHIFTER_WIRE = 14e-15
-INPUT_PASS_SCALES = [0.25, 0.5, 0.75, 1.0, 1.5]
+INPUT_PASS_SCALES = [0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.25]
 
 # name, oxide and channel, drain, gate, source, body
 SHIFTER_DEVICES = [
@@ -444,15 +450,21 @@ SHIFTER_DEVICES = [
     ("pass_p", "lv_p", "din_d", "vss", "din", "vddl"),
     ("pull_a", "lv_n", "stack_a", "din_d", "vss", "vss"),
     ("pull_b", "lv_n", "stack_b", "din_b", "vss", "vss"),
-    ("cascode_a", "hv_n", "latch_a", "vddl", "stack_a", "vss"),
-    ("cascode_b", "hv_n", "latch_b", "vddl", "stack_b", "vss"),
+    ("cascode_a", "hv_n", "latch_a", "bias", "stack_a", "vss"),
+    ("cascode_b", "hv_n", "latch_b", "bias", "stack_b", "vss"),
     ("latch_a", "hv_p", "latch_a", "latch_b", "vdd", "vdd"),
     ("latch_b", "hv_p", "latch_b", "latch_a", "vdd", "vdd"),
     ("out_n", "hv_n", "out", "latch_a", "vss", "vss"),
     ("out_p", "hv_p", "out", "latch_a", "vdd", "vdd"),
     ("out_b_n", "hv_n", "out_b", "latch_b", "vss", "vss"),
     ("out_b_p", "hv_p", "out_b", "latch_b", "vdd", "vdd"),
+    ("bias_source", "hv_p", "bias", "vss", "vdd", "vdd"),
+    ("bias_upper", "hv_n", "bias", "bias", "bias_mid", "vss"),
+    ("bias_lower", "hv_n", "bias_mid", "bias_mid", "vss", "vss"),
 ]
+# the cascode gates sit two thick-oxide diodes above ground, fed by a long pmos: high enough for a strong
+# pull-down, low enough that an off thin-oxide drain stays under vddl (width, length)
+BIAS_DEVICES = {"bias_source": (0.5, 10.0), "bias_upper": (1.0, 0.45), "bias_lower": (1.0, 0.45)}
 SHIFTER_DEVICE = {"lv_n": LV["n"], "lv_p": LV["p"], "hv_n": DEVICE["n"], "hv_p": DEVICE["p"]}
 
 
@@ -467,6 +479,10 @@ def shifter_sizes(stack, pass_scale):
     sizes = {}
     for name, kind, *_ in SHIFTER_DEVICES:
         length = LV_LENGTH if kind.startswith("lv") else LENGTH[kind[-1]]
+        if name in BIAS_DEVICES:
+            width, length = BIAS_DEVICES[name]
+            sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, **fingers_of(width)}
+            continue
         sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, **fingers_of(widths[name])}
     return sizes
 
