@@ -107,3 +107,13 @@ def test_sizing_delays_against_the_bench(shifter, tmp_path, monkeypatch):
     expected = [ours["out_rise"], ours["out_b_rise"], ours["out_fall"], ours["out_b_fall"]]
     for measured, value in zip(found, expected):
         assert value * 1e12 == pytest.approx(measured, rel=0.1)
+
+
+@pytest.mark.parametrize("fingers, dummies", [(1, 1), (2, 0), (3, 1)])
+def test_row_lines_add_the_active_dummy_of_an_odd_row(fingers, dummies):
+    size = {"w": 1.0, "fingers": fingers, "total": float(fingers)}
+    lines = sizing.row_lines("x1", "d", "g", "s", "b", "sg13_lv_nmos", size, 0.13)
+    assert len(lines) == 1 + dummies
+    if dummies:
+        assert lines[1].split()[1:5] == ["d", "s", "s", "b"]
+        assert "w=1u" in lines[1]

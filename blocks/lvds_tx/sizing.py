@@ -217,6 +217,10 @@ BIT = 5e-9
 EDGE = 50e-12
 # wiring of each net inside the pre-driver, from the extraction of its first layout (6.4 to 10.1 fF)
 PREDRIVER_WIRE = 8e-15
+# skew that the extraction of the layout adds at tt (7.5 ps extracted against -11.8 ps in the sweep with the
+# wiring above, at the sizes it chose); drain areas and wire resistance, which the sweep lacks, make up the rest
+EXTRACTED_SKEW = 19e-12
+STRONG_SCALES = [0.9, 1.0, 1.1, 1.25, 1.4, 1.6, 1.8, 2.0]
 # a1 drives a2 through a longer track than the pass gate drives b1, so its taper is steeper
 FIRST_FANOUT = 2.0
 PASS_SCALES = [0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0]
@@ -243,6 +247,17 @@ def predriver_stages():
 
 
 PREDRIVER_STAGES = predriver_stages()
+
+
+def row_lines(name, drain, gate, source, body, device, size, length):
+    """A device as mos_row draws it: an odd finger count leaves a dummy between the drain and the outer source.
+
+    The dummy's gate is on the source, so it conducts as soon as the drain lies beyond the source, which
+    matters where the source is a signal (a pass gate)."""
+    lines = [f"{name} {drain} {gate} {source} {body} {device} w={size['total']:g}u l={length:g}u ng={size['fingers']}"]
+    if size["fingers"] % 2:
+        lines.append(f"{name}_dummy {drain} {source} {source} {body} {device} w={size['w']:g}u l={length:g}u ng=1")
+    return lines
 
 
 def fingers_of(width):
@@ -304,11 +319,10 @@ def chain_deck(corner, candidates, loads, periods=1):
             for channel, rail, on in (("n", "0", "vdd"), ("p", "vdd", "0")):
                 size = stages[name][channel]
                 if kind == "pass":
-                    terminals = f"{net(drain)} {on} {net(source)} {rail}"
+                    terminals = (net(drain), on, net(source), rail)
                 else:
-                    terminals = f"{net(drain)} {net(source)} {rail} {rail}"
-                lines.append(f"x{channel}{k}_{name} {terminals} {DEVICE[channel]} "
-                             f"w={size['total']:g}u l={LENGTH[channel]}u ng={size['fingers']}")
+                    terminals = (net(drain), net(source), rail, rail)
+                lines += row_lines(f"x{channel}{k}_{name}", *terminals, DEVICE[channel], size, LENGTH[channel])
         for gate, terminals, model in loads:
             lines.append(f"xload{k}_{gate} {terminals.format(gate=net(gate))} {model}")
         internal = sorted({drain for _, _, _, drain in PREDRIVER_STAGES} | {"din", "din_b"})
@@ -402,7 +416,15 @@ def size_predriver(parameters, folder, corner_name="tt"):
     skews = [max(abs(e.skew) for e in edge_list) for edge_list in found]
     best = min(range(len(SKEW_SCALES)), key=lambda k: skews[k])
     stages = candidates[best]
-    chosen = found[best]
+
+    # the n drivers' strong pull-up against the skew that the layout will add
+    wn, wp = wn * SKEW_SCALES[best], hand["n_out"][1]
+    candidates = [{**stages, "n_outp": inverter(wn, wp * s), "n_outn": inverter(wn, wp * s)} for s in STRONG_SCALES]
+    found = [edges.edges(c) for c in run_chain(corner, candidates, loads, folder / "strong")]
+    planned = [max(abs(e.skew + EXTRACTED_SKEW) for e in edge_list) for edge_list in found]
+    strong = min(range(len(STRONG_SCALES)), key=lambda k: planned[k])
+    stages = candidates[strong]
+    chosen = found[strong]
 
     return {
         "corner": corner_name,
@@ -413,7 +435,11 @@ def size_predriver(parameters, folder, corner_name="tt"):
         "branch_offset_ps": {f"{s:g}": round(o * 1e12, 2) for s, o in zip(PASS_SCALES, offsets)},
         "skew_scale": SKEW_SCALES[best],
         "skew_sweep_ps": {f"{s:g}": round(k * 1e12, 2) for s, k in zip(SKEW_SCALES, skews)},
-        "check": {"skew_ps": round(skews[best] * 1e12, 2),
+        "strong_scale": STRONG_SCALES[strong],
+        "extracted_skew_ps": EXTRACTED_SKEW * 1e12,
+        "strong_sweep_ps": {f"{s:g}": round(k * 1e12, 2) for s, k in zip(STRONG_SCALES, planned)},
+        "check": {"skew_ps": round(max(abs(e.skew) for e in chosen) * 1e12, 2),
+                  "signed_skew_ps": [round(e.skew * 1e12, 2) for e in chosen],
                   "overlap_p_ps": [round(e.overlap("p") * 1e12, 2) for e in chosen],
                   "overlap_n_ps": [round(e.overlap("n") * 1e12, 2) for e in chosen]},
         "stages": [{"name": name, "kind": kind, "input": source, "output": drain,
@@ -440,7 +466,10 @@ OUTPUT_INVERTER = (4.0, 1.2)
 SHIFTER_LOAD = 12e-15
 # wiring of each latch, stack and output node, from the extraction of the first layout (13.8 fF on a latch node)
 SHIFTER_WIRE = 14e-15
-INPUT_PASS_SCALES = [0.5, 0.6, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.25]
+INPUT_PASS_SCALES = [0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9, 1.0]
+# duty-cycle distortion that the extraction of the layout adds at tt, the mean of two extracted runs either
+# side of the chosen pass gate (+26.7 ps against +73.7 ps in the sweep at 0.45, -18.8 against +42.1 at 0.55)
+EXTRACTED_DCD = -55e-12
 
 # name, oxide and channel, drain, gate, source, body
 SHIFTER_DEVICES = [
@@ -500,8 +529,8 @@ def shifter_deck(corner, candidates):
             return name if name in ("din", "vdd", "vddl") else ("0" if name == "vss" else f"c{k}_{name}")
         for name, kind, drain, gate, source, body in SHIFTER_DEVICES:
             size = sizes[name]
-            lines.append(f"x{k}_{name} {net(drain)} {net(gate)} {net(source)} {net(body)} {size['device']} "
-                         f"w={size['total']:g}u l={size['l']:g}u ng={size['fingers']}")
+            lines += row_lines(f"x{k}_{name}", net(drain), net(gate), net(source), net(body), size["device"], size,
+                               size["l"])
         lines += [f"cload{k}a {net('out')} 0 {SHIFTER_LOAD:g}", f"cload{k}b {net('out_b')} 0 {SHIFTER_LOAD:g}"]
         lines += [f"cwire{k}_{name} {net(name)} 0 {SHIFTER_WIRE:g}"
                   for name in ("latch_a", "latch_b", "stack_a", "stack_b", "out", "out_b")]
@@ -568,13 +597,13 @@ def size_shifter(folder, corner_name="tt"):
     candidates = [shifter_sizes(stack, s) for s in INPUT_PASS_SCALES]
     found = run_shifters(corner, candidates, folder / "pass")
     dcd = [shifter_dcd(d) for d in found]
-    choice = min(range(len(INPUT_PASS_SCALES)), key=lambda k: abs(dcd[k]))
+    choice = min(range(len(INPUT_PASS_SCALES)), key=lambda k: abs(dcd[k] + EXTRACTED_DCD))
     sizes = candidates[choice]
     return {
         "cases": [c.name for c in cases], "vdd": SHIFTER_VDD, "vddl": SHIFTER_VDDL,
         "target_ps": SHIFTER_TARGET * 1e12, "load_ff": SHIFTER_LOAD * 1e15,
         "stack_um": stack, "worst_delay_ps": delay, "stack_sweep_ps": sweep,
-        "pass_scale": INPUT_PASS_SCALES[choice],
+        "pass_scale": INPUT_PASS_SCALES[choice], "extracted_dcd_ps": EXTRACTED_DCD * 1e12,
         "pass_dcd_ps": {f"{s:g}": round(d * 1e12, 2) for s, d in zip(INPUT_PASS_SCALES, dcd)},
         "check": {k: round(v * 1e12, 2) for k, v in found[choice].items()},
         "devices": [{"name": name, "kind": kind, "drain": drain, "gate": gate, "source": source, "body": body,
