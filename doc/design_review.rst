@@ -38,7 +38,7 @@ Findings
      - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
      - medium
      - Both pairs switch at the same instant, and make-before-break comes from overlap within each pair.
-     - ``lvds_predriver`` switches both pairs from one ``din`` with overlap within each pair, and its rows in ``signoff/lvds_tx.toml`` hold the P to N skew under 20 ps at tt and a positive overlap in each pair at every corner (``doc/predriver.rst``). It is placed in ``lvds_tx`` (``doc/lvds_tx.rst``). The edges themselves wait for the ``edge`` bench, listed in ``signoff/pending`` as spec:rise and spec:fall.
+     - ``lvds_predriver`` switches both pairs from the level shifter's complementary outputs, with overlap within each pair. Its rows in ``signoff/lvds_tx.toml`` hold the P to N skew under 20 ps at tt (3.3 ps extracted) and a positive overlap in each pair at every corner (34.6 ps at least), see ``doc/predriver.rst``. It is placed in ``lvds_tx`` with ``lvds_shifter`` (``doc/lvds_tx.rst``). The edges of the whole chain wait for the ``edge`` bench, listed in ``signoff/pending`` as spec:rise and spec:fall, and the shifter's lead of its falling output, which shortens the overlaps there, as part:level_shifter.
    * - DR5
      - A fault patch that halves the unit width shared by the mirror reference and outputs keeps the ratio at 140. The tail moves from 3.60 to 3.57 mA, VOD stays near 355 mV and the fault is never caught.
      - medium
@@ -48,7 +48,7 @@ Findings
      - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
      - medium
      - The crossing study adds ss and sf at -40 °C and 125 °C with ``vdd`` 3.6 V and ``vddl`` 1.08 V and runs the ``edge`` bench there. The ``dc`` bench reaches its states by a transient on ``din``.
-     - Not built yet, listed in ``signoff/pending`` as row:dcd and row:startup. The ``edge`` bench will print ``dcd_ps`` (at most 30 ps) at those crossings, and the ``startup`` bench will run its 1 ms ramp at ss, -40 °C and 3.0 V.
+     - ``lvds_shifter`` is sized by a kit sweep of a lone 1 ns pulse at those four crossings, with its cascode gates on a bias of two thick-oxide diodes. Its ``shifter`` bench runs the lone pulse on the extracted cell, and the rows ``shifter_delay`` (five corners) and ``shifter_delay_weak`` (ss and sf, ``vdd`` 3.6 V, ``vddl`` 1.08 V, −40 °C and 125 °C) hold every output flip within 1000 ps (907.2 and 910.3 ps at worst), with ``shifter_dcd`` within ±30 ps at the five corners (``doc/shifter.rst``). The ``dc`` bench reaches its states by a transient on ``din`` at ``vddl`` levels. The ``edge`` bench with ``dcd_ps`` and the ``startup`` ramp at ss, −40 °C and 3.0 V are listed in ``signoff/pending`` as row:dcd and row:startup.
    * - DR7
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium
