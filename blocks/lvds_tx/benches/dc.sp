@@ -16,6 +16,10 @@ xdut din vbg outp outn vdd vddl 0 lvds_tx
 * Gear integration, because the trapezoidal rule at a 20 ns step left VOD off by up to 8 mV and
 * dvos by 6 mV against a 2 ns run; with gear the figures agree within 0.5 mV
 .options method=gear
+* At -40 C the level shifter's off stack node is held only by leakage of 1e-18 A or so, and the
+* operating point of the extracted cell at ff_cold failed every gmin and source step; a shunt of
+* 1e12 ohm at each node (3.6 pA at most) lets it converge and moves no figure
+.options rshunt=1e12
 
 .control
 set num_threads=1
