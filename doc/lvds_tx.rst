@@ -47,7 +47,7 @@ DC levels
 
 The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω, feeds ``vddl`` from the corner's parameter and drives ``din`` from 0 V to ``vddl`` at 0.1 µs and back at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. It also puts 1e12 Ω from every node to ground (``rshunt``), because at −40 °C the level shifter's off stack node is held only by leakage and the operating point of the extracted cell failed at ff_cold without it. At tt the shunt left VOD, VOS, ΔVOD and ΔVOS of the nominal run unchanged to the printed digits (``signoff sim signoff/lvds_tx.toml dc --samples 0`` against the same run without it). One extracted run at tt took 16 s on one thread with a stop time of 5.5 µs, before the stop was cut to 4.3 µs.
 
-The figures below come from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit cb48491, on the extracted netlist with R and C. ΔVOD and ΔVOS are the mean minus and plus three sigma over 40 fixed-seed mismatch samples.
+The figures below come from ``signoff run signoff/lvds_tx.toml -j 4`` at commit 7f55365, on the extracted netlist with R and C. ΔVOD and ΔVOS are the mean minus and plus three sigma over the fixed-seed mismatch samples that ran. At 12 of the 200 samples the operating point failed (9 at ff_cold, 2 at fs, 1 at sf), so those rows are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -57,31 +57,37 @@ The figures below come from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/r
      - VOS, din high, low (V)
      - ΔVOD (mV)
      - ΔVOS (mV)
+     - samples
    * - tt
      - 363.9, 363.9
      - 1.2508, 1.2513
-     - -0.13 to +0.12
-     - -2.83 to +1.96
+     - -0.10 to +0.14
+     - -2.75 to +1.42
+     - 40
    * - ss_hot
      - 319.0, 319.0
      - 1.2557, 1.2560
-     - -0.16 to +0.15
-     - -2.38 to +1.66
+     - -0.13 to +0.17
+     - -2.37 to +1.38
+     - 40
    * - ff_cold
      - 416.4, 416.4
      - 1.2520, 1.2525
-     - -0.12 to +0.12
-     - -3.33 to +2.30
+     - -0.10 to +0.14
+     - -3.39 to +1.82
+     - 31
    * - sf
      - 365.5, 365.5
      - 1.2511, 1.2516
-     - -0.12 to +0.12
-     - -2.85 to +1.98
+     - -0.10 to +0.13
+     - -2.77 to +1.45
+     - 39
    * - fs
      - 362.4, 362.4
      - 1.2506, 1.2510
-     - -0.13 to +0.12
-     - -2.81 to +1.95
+     - -0.11 to +0.14
+     - -2.73 to +1.46
+     - 38
 
 VOD follows the tail current, and ff_cold is the highest because ``lvds_ref``'s currents run about 13 to 16 % high there (rppd at bcs and −40 °C). It stays under the 450 mV limit. VOS lies within 1.250 to 1.256 V at every corner.
 
