@@ -20,6 +20,9 @@ xload outp outn rxp rxn test_load
 * KLU, because with the default sparse solver the extracted cell and the line ran 2 to 4 times
 * slower and gave the same figures
 .options klu
+* start the outputs near the levels of the first bit, a one, because from 0 V the first Newton
+* step is singular on the sense resistors
+.nodeset v(outp)=1.45 v(outn)=1.05
 
 .control
 set num_threads=1
