@@ -1,18 +1,15 @@
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from glaprim.checks.waveform import WaveformError, column, read
+
 GATES = ["gp_outp", "gp_outn", "gn_outp", "gn_outn"]
 
 # the sense of each switch gate after a rising din, so that outp ends above outn
 AFTER_RISE = {"gp_outp": -1, "gp_outn": 1, "gn_outp": -1, "gn_outn": 1}
-
-
-class WaveformError(ValueError):
-    """A waveform is missing, garbled or does not switch as the pre-driver must."""
 
 
 @dataclass
@@ -44,37 +41,6 @@ class Edge:
 
     def sense(self, gate):
         return AFTER_RISE[gate] * self.direction
-
-
-def read(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise WaveformError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveformError(f"{path} holds no waveform")
-    names = [name.lower() for name in lines[0]]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise WaveformError(f"{path} line {number} has {len(fields)} columns, not {len(names)}")
-        for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise WaveformError(f"{path} line {number}: {field!r} is no number") from None
-            if not math.isfinite(value):
-                raise WaveformError(f"{path} line {number}: {name} is {field}")
-            columns[name].append(value)
-    return columns
-
-
-def column(columns, name):
-    for key in (name, f"v({name})"):
-        if key in columns:
-            return columns[key]
-    raise WaveformError(f"the waveform has no column {name}")
 
 
 def crossings(time, values, level):

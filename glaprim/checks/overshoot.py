@@ -1,18 +1,15 @@
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from glaprim.checks.waveform import WaveformError, column, read
+
 BAND = 5e-3
 # settled VOS is the mean of the last stretch of the run, which must be flat to a small share of the peak
 TAIL = 1e-6
 FLAT_SHARE = 0.02
-
-
-class WaveformError(ValueError):
-    """A waveform is missing, garbled or cannot give an overshoot."""
 
 
 @dataclass
@@ -27,37 +24,6 @@ class Response:
     @property
     def overshoot_pct(self):
         return 100 * self.opposite / abs(self.peak)
-
-
-def read(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.exists():
-        raise WaveformError(f"no waveform file {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveformError(f"{path} holds no waveform")
-    names = [name.lower() for name in lines[0]]
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise WaveformError(f"{path} line {number} has {len(fields)} columns, not {len(names)}")
-        for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise WaveformError(f"{path} line {number}: {field!r} is no number") from None
-            if not math.isfinite(value):
-                raise WaveformError(f"{path} line {number}: {name} is {field}")
-            columns[name].append(value)
-    return columns
-
-
-def column(columns, name):
-    for key in (name, f"v({name})"):
-        if key in columns:
-            return columns[key]
-    raise WaveformError(f"the waveform has no column {name}")
 
 
 def step_time(time, kick):
