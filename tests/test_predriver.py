@@ -20,10 +20,8 @@ def predriver(lvds_tx_build):
 
 
 def test_sizing_check_at_tt(predriver):
-    # the sweep aims at the skew that the extracted layout will show
-    values = predriver[0]["predriver"]
-    check = values["check"]
-    assert max(abs(skew + values["extracted_skew_ps"]) for skew in check["signed_skew_ps"]) < 20
+    check = predriver[0]["predriver"]["check"]
+    assert check["skew_ps"] < 20
     assert min(check["overlap_p_ps"] + check["overlap_n_ps"]) > 0
 
 

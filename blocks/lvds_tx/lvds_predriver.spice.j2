@@ -1,4 +1,4 @@
-.subckt lvds_predriver din din_b gp_outp gp_outn gn_outp gn_outn vdd vss
+.subckt lvds_predriver din gp_outp gp_outn gn_outp gn_outn vdd vss
 {% for stage in stages %}
 {% if stage.kind == "pass" %}
 Xn_{{ stage.name }} {{ stage.output }} vdd {{ stage.input }} vss {{ stage.n_row }}

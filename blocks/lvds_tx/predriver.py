@@ -6,8 +6,7 @@ from glaprim.primitives.rows import ring_around
 from glaprim.route import via_row
 
 TEMPLATE = "blocks/lvds_tx/lvds_predriver.spice.j2"
-GATES = ["gp_outp", "gp_outn", "gn_outp", "gn_outn"]
-PORTS = ["din", "din_b", *GATES, "vdd", "vss"]
+PORTS = ["din", "gp_outp", "gp_outn", "gn_outp", "gn_outn", "vdd", "vss"]
 WIRE = 0.4
 PITCH = 0.9
 COLUMN_GAP = 1.0
@@ -17,25 +16,6 @@ TRACK = 0.3
 CLEARANCE = 0.6
 # the n-well keeps this much more than the thick-oxide margin from the p+ ring
 WELL_GAP = 1.5
-
-
-INPUTS = ("din", "din_b")
-
-
-def input_groups(stages):
-    """The nets that each input drives, in stage order, the input first."""
-    groups = []
-    for source in INPUTS:
-        group = [source]
-        grown = True
-        while grown:
-            grown = False
-            for stage in stages:
-                if stage["input"] in group and stage["output"] not in group and stage["output"] not in GATES:
-                    group.append(stage["output"])
-                    grown = True
-        groups.append(group)
-    return groups
 
 
 def vertical(cell, x, y0, y1, layer="metal3"):
@@ -89,7 +69,7 @@ class Column:
 
 
 def lvds_predriver(parameters):
-    """Thick-oxide inverters and pass gates from din and din_b to the four switch gates, from the sizing."""
+    """Thick-oxide inverters and a pass gate from din to the four switch gates, from the sizing."""
     stages = parameters["predriver"]["stages"]
     columns = [Column(stage) for stage in stages]
     cell = Cell("lvds_predriver", TEMPLATE, {"stages": [
@@ -110,12 +90,10 @@ def lvds_predriver(parameters):
             n_content = pad.union(n_content)
     n_ring = ring_around(cell, n_content, "n", True, "vss", CLEARANCE)
 
-    # channel for the stage-to-stage tracks; the two inputs' nets lie side by side and share levels
+    # channel for the stage-to-stage tracks
+    nets = ["din", "din_b", "din_d", "drive_a", "drive_b"]
     channel_bottom = n_ring.y1 + kit.rule("TGO_a") + 0.5
-    tracks = {}
-    for group in input_groups(stages):
-        for k, net in enumerate(group):
-            tracks[net] = snap(channel_bottom + TRACK_PITCH * k)
+    tracks = {net: snap(channel_bottom + TRACK_PITCH * k) for k, net in enumerate(nets)}
     well_bottom = max(tracks.values()) + 0.5
     well_bottom = max(well_bottom, n_ring.y1 + kit.rule("TGO_a") + WELL_GAP)
     p_source_y = snap(well_bottom + well_margin() + ring + CLEARANCE)
@@ -171,11 +149,12 @@ def lvds_predriver(parameters):
     # tracks between stages
     for net, y in tracks.items():
         xs = ends[net]
-        track = cell.paint("metal2", Rect(min(xs) - 0.25, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2))
+        left = n_ring.x0 if net == "din" else min(xs) - 0.25
+        track = cell.paint("metal2", Rect(left, y - TRACK / 2, max(xs) + 0.25, y + TRACK / 2))
         for x in xs:
             via_row(cell, x, x, y, "metal2", "metal3")
-        if net in INPUTS:
-            cell.add_port(net, "metal2", track)
+        if net == "din":
+            cell.add_port("din", "metal2", track)
 
     for name in ("gp_outp", "gp_outn", "gn_outp", "gn_outn"):
         cell.add_port(name, "metal3", outputs[name])

@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -198,7 +197,6 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
         "output_units": units, "current_ma": round(controlled * 1e3, 4),
         "reference_ua": round(controlled / units * 1e6, 3)}
     result["predriver"] = size_predriver(result, folder / "predriver")
-    result["shifter"] = size_shifter(folder / "shifter")
     result["reference"] = size_reference(result, folder)
     result["cmfb"] = size_cmfb(result, folder / "cmfb")
     return result
@@ -215,49 +213,20 @@ MAX_FINGER = 2.0
 LENGTH = {"p": 0.4, "n": 0.45}
 BIT = 5e-9
 EDGE = 50e-12
-# wiring of each net inside the pre-driver, from the extraction of its first layout (6.4 to 10.1 fF)
-PREDRIVER_WIRE = 8e-15
-# skew that the extraction of the layout adds at tt (7.5 ps extracted against -11.8 ps in the sweep with the
-# wiring above, at the sizes it chose); drain areas and wire resistance, which the sweep lacks, make up the rest
-EXTRACTED_SKEW = 19e-12
-STRONG_SCALES = [0.9, 1.0, 1.1, 1.25, 1.4, 1.6, 1.8, 2.0]
-# a1 drives a2 through a longer track than the pass gate drives b1, so its taper is steeper
-FIRST_FANOUT = 2.0
-PASS_SCALES = [0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.25, 1.5, 2.0]
-SKEW_SCALES = [0.8, 1.0, 1.25, 1.4, 1.6, 1.8, 2.0, 2.4, 2.8]
+PASS_SCALES = [0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0]
+SKEW_SCALES = [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.4, 1.6]
 
-# name, kind, input, output for each of the shifter's outputs. The pass gate stands in for a1, so that
-# the P path (three inversions) and the N path (two) switch together; the parity puts the shifter's early
-# rising edge first on the gate that turns a switch on, in both pairs.
-PREDRIVER_SIDES = {"p": ("din", "gp_outp", "gn_outn"), "n": ("din_b", "gp_outn", "gn_outp")}
-
-
-def predriver_stages():
-    stages = []
-    for side, (source, p_gate, n_gate) in PREDRIVER_SIDES.items():
-        stages += [
-            (f"a1_{side}", "inverter", source, f"a_{side}"),
-            (f"pass_{side}", "pass", source, f"d_{side}"),
-            (f"a2_{side}", "inverter", f"a_{side}", f"pdrive_{side}"),
-            (f"b1_{side}", "inverter", f"d_{side}", f"ndrive_{side}"),
-            (f"p_{p_gate[3:]}", "inverter", f"pdrive_{side}", p_gate),
-            (f"n_{n_gate[3:]}", "inverter", f"ndrive_{side}", n_gate),
-        ]
-    return stages
-
-
-PREDRIVER_STAGES = predriver_stages()
-
-
-def row_lines(name, drain, gate, source, body, device, size, length):
-    """A device as mos_row draws it: an odd finger count leaves a dummy between the drain and the outer source.
-
-    The dummy's gate is on the source, so it conducts as soon as the drain lies beyond the source, which
-    matters where the source is a signal (a pass gate)."""
-    lines = [f"{name} {drain} {gate} {source} {body} {device} w={size['total']:g}u l={length:g}u ng={size['fingers']}"]
-    if size["fingers"] % 2:
-        lines.append(f"{name}_dummy {drain} {source} {source} {body} {device} w={size['w']:g}u l={length:g}u ng=1")
-    return lines
+# name, kind, input, output; the pass gate stands in for a1 so that a2 and b1 switch together
+PREDRIVER_STAGES = [
+    ("a1", "inverter", "din", "din_b"),
+    ("pass", "pass", "din", "din_d"),
+    ("a2", "inverter", "din_b", "drive_a"),
+    ("b1", "inverter", "din_d", "drive_b"),
+    ("p_outp", "inverter", "drive_a", "gp_outp"),
+    ("n_outp", "inverter", "drive_a", "gn_outp"),
+    ("p_outn", "inverter", "drive_b", "gp_outn"),
+    ("n_outn", "inverter", "drive_b", "gn_outn"),
+]
 
 
 def fingers_of(width):
@@ -309,25 +278,23 @@ def chain_deck(corner, candidates, loads, periods=1):
     stop = 2 * periods * BIT + 0.5e-9
     lines = [f"pre-driver candidates at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}",
              f"vdin din 0 pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} {BIT - EDGE:g} {2 * BIT:g})",
-             f"vdinb din_b 0 pulse({{vdd}} 0 1n {EDGE:g} {EDGE:g} {BIT - EDGE:g} {2 * BIT:g})",
              "vout vout 0 1.25", f"vtp tail_p 0 {{vdd - {LOAD_TAIL_P_DROP}}}", f"vtn tail_n 0 {LOAD_TAIL_N}"]
     saved = ["v(vdd)", "v(din)"]
     for k, stages in enumerate(candidates):
         def net(name):
-            return name if name in ("din", "din_b") else f"c{k}_{name}"
+            return name if name == "din" else f"c{k}_{name}"
         for name, kind, source, drain in PREDRIVER_STAGES:
             for channel, rail, on in (("n", "0", "vdd"), ("p", "vdd", "0")):
                 size = stages[name][channel]
                 if kind == "pass":
-                    terminals = (net(drain), on, net(source), rail)
+                    terminals = f"{net(drain)} {on} {net(source)} {rail}"
                 else:
-                    terminals = (net(drain), net(source), rail, rail)
-                lines += row_lines(f"x{channel}{k}_{name}", *terminals, DEVICE[channel], size, LENGTH[channel])
+                    terminals = f"{net(drain)} {net(source)} {rail} {rail}"
+                lines.append(f"x{channel}{k}_{name} {terminals} {DEVICE[channel]} "
+                             f"w={size['total']:g}u l={LENGTH[channel]}u ng={size['fingers']}")
         for gate, terminals, model in loads:
             lines.append(f"xload{k}_{gate} {terminals.format(gate=net(gate))} {model}")
-        internal = sorted({drain for _, _, _, drain in PREDRIVER_STAGES} | {"din", "din_b"})
-        lines += [f"cwire{k}_{name} {net(name)} 0 {PREDRIVER_WIRE:g}" for name in internal]
-        saved += [f"v({net(n)})" for n in ("pdrive_p", "ndrive_p", *edges.GATES)]
+        saved += [f"v({net(n)})" for n in ("drive_a", "drive_b", *edges.GATES)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:g} 0 2p", f"wrdata chain.txt {' '.join(saved)}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -340,19 +307,19 @@ def run_chain(corner, candidates, loads, folder):
     for k, _ in enumerate(candidates):
         prefix = f"c{k}_"
         renamed = {"time": columns["time"], "v(vdd)": columns["v(vdd)"], "v(din)": columns["v(din)"]}
-        for name in ("pdrive_p", "ndrive_p", *edges.GATES):
+        for name in ("drive_a", "drive_b", *edges.GATES):
             renamed[f"v({name})"] = columns[f"v({prefix}{name})"]
         found.append(renamed)
     return found
 
 
 def branch_offset(columns):
-    """Mean delay of the N path's drive after the P path's, on the din side, at mid-supply (s)."""
+    """Mean delay of drive_b after drive_a at their mid-supply crossings (s)."""
     level = max(columns["v(vdd)"]) / 2
-    a = edges.crossings(columns["time"], columns["v(pdrive_p)"], level)
-    b = edges.crossings(columns["time"], columns["v(ndrive_p)"], level)
+    a = edges.crossings(columns["time"], columns["v(drive_a)"], level)
+    b = edges.crossings(columns["time"], columns["v(drive_b)"], level)
     if len(a) != len(b) or not a:
-        raise RuntimeError("the P and N paths of the pre-driver do not switch together")
+        raise RuntimeError("drive_a and drive_b do not switch together")
     return sum(tb - ta for (ta, _), (tb, _) in zip(a, b)) / len(a)
 
 
@@ -386,29 +353,24 @@ def size_predriver(parameters, folder, corner_name="tt"):
     # taper back from the finals' input capacitance
     def gate_cap(wn, wp):
         return wn * gate_per_um["n"] + wp * gate_per_um["p"]
+    finals = gate_cap(*hand["p_out"]) + gate_cap(*hand["n_out"])
     unit = gate_cap(1.0, PRE_RATIO)
-    a2 = gate_cap(*hand["p_out"]) / FANOUT / unit
-    b1 = gate_cap(*hand["n_out"]) / FANOUT / unit
-    a1 = gate_cap(a2, PRE_RATIO * a2) / FIRST_FANOUT / unit
-    stages = {}
-    for side in PREDRIVER_SIDES:
-        stages.update({
-            f"a1_{side}": inverter(a1, PRE_RATIO * a1),
-            f"a2_{side}": inverter(a2, PRE_RATIO * a2),
-            f"b1_{side}": inverter(b1, PRE_RATIO * b1),
-        })
-    for gate in ("outp", "outn"):
-        stages[f"p_{gate}"] = inverter(*hand["p_out"])
-        stages[f"n_{gate}"] = inverter(*hand["n_out"])
+    a2 = finals / FANOUT / unit
+    a1 = gate_cap(a2, PRE_RATIO * a2) / FANOUT / unit
+    stages = {
+        "a1": inverter(a1, PRE_RATIO * a1),
+        "a2": inverter(a2, PRE_RATIO * a2),
+        "b1": inverter(a2, PRE_RATIO * a2),
+        "p_outp": inverter(*hand["p_out"]), "p_outn": inverter(*hand["p_out"]),
+        "n_outp": inverter(*hand["n_out"]), "n_outn": inverter(*hand["n_out"]),
+    }
     loads = switch_loads(parameters)
 
     # kit check: the pass gate matched to a1, then the n drivers' slow pull-down against the skew
-    def with_pass(scale):
-        return {f"pass_{side}": inverter(a1 * scale, PRE_RATIO * a1 * scale) for side in PREDRIVER_SIDES}
-    candidates = [{**stages, **with_pass(s)} for s in PASS_SCALES]
+    candidates = [{**stages, "pass": inverter(a1 * s, PRE_RATIO * a1 * s)} for s in PASS_SCALES]
     offsets = [branch_offset(c) for c in run_chain(corner, candidates, loads, folder / "branch")]
     choice = min(range(len(PASS_SCALES)), key=lambda k: abs(offsets[k]))
-    stages.update(with_pass(PASS_SCALES[choice]))
+    stages["pass"] = candidates[choice]["pass"]
 
     wn, wp = hand["n_out"]
     candidates = [{**stages, "n_outp": inverter(wn * s, wp), "n_outn": inverter(wn * s, wp)} for s in SKEW_SCALES]
@@ -416,15 +378,7 @@ def size_predriver(parameters, folder, corner_name="tt"):
     skews = [max(abs(e.skew) for e in edge_list) for edge_list in found]
     best = min(range(len(SKEW_SCALES)), key=lambda k: skews[k])
     stages = candidates[best]
-
-    # the n drivers' strong pull-up against the skew that the layout will add
-    wn, wp = wn * SKEW_SCALES[best], hand["n_out"][1]
-    candidates = [{**stages, "n_outp": inverter(wn, wp * s), "n_outn": inverter(wn, wp * s)} for s in STRONG_SCALES]
-    found = [edges.edges(c) for c in run_chain(corner, candidates, loads, folder / "strong")]
-    planned = [max(abs(e.skew + EXTRACTED_SKEW) for e in edge_list) for edge_list in found]
-    strong = min(range(len(STRONG_SCALES)), key=lambda k: planned[k])
-    stages = candidates[strong]
-    chosen = found[strong]
+    chosen = found[best]
 
     return {
         "corner": corner_name,
@@ -435,179 +389,13 @@ def size_predriver(parameters, folder, corner_name="tt"):
         "branch_offset_ps": {f"{s:g}": round(o * 1e12, 2) for s, o in zip(PASS_SCALES, offsets)},
         "skew_scale": SKEW_SCALES[best],
         "skew_sweep_ps": {f"{s:g}": round(k * 1e12, 2) for s, k in zip(SKEW_SCALES, skews)},
-        "strong_scale": STRONG_SCALES[strong],
-        "extracted_skew_ps": EXTRACTED_SKEW * 1e12,
-        "strong_sweep_ps": {f"{s:g}": round(k * 1e12, 2) for s, k in zip(STRONG_SCALES, planned)},
-        "check": {"skew_ps": round(max(abs(e.skew) for e in chosen) * 1e12, 2),
-                  "signed_skew_ps": [round(e.skew * 1e12, 2) for e in chosen],
+        "check": {"skew_ps": round(skews[best] * 1e12, 2),
                   "overlap_p_ps": [round(e.overlap("p") * 1e12, 2) for e in chosen],
                   "overlap_n_ps": [round(e.overlap("n") * 1e12, 2) for e in chosen]},
         "stages": [{"name": name, "kind": kind, "input": source, "output": drain,
                     "n": {"device": DEVICE["n"], "l": LENGTH["n"], **stages[name]["n"]},
                     "p": {"device": DEVICE["p"], "l": LENGTH["p"], **stages[name]["p"]}}
                    for name, kind, source, drain in PREDRIVER_STAGES],
-    }
-
-
-# level shifter: a lone 1 ns pulse at the weakest pull-down (ss and sf, vdd high, vddl low, both ends of temperature)
-SHIFTER_CASES = [("ss_hot", -40), ("ss_hot", 125), ("sf", -40), ("sf", 125)]
-SHIFTER_VDD = 3.6
-SHIFTER_VDDL = 1.08
-LV = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
-LV_LENGTH = 0.13
-PULSE = 1e-9
-STACK_WIDTHS = [12.0, 16.0, 20.0, 24.0, 28.0]
-SHIFTER_TARGET = 700e-12
-LATCH_WIDTH = 3.0
-INPUT_INVERTER = (2.0, 4.0)
-# the output inverters switch low, so the slow rise of a latch node is seen early
-OUTPUT_INVERTER = (4.0, 1.2)
-# the first stage of the pre-driver on each output, as a capacitance
-SHIFTER_LOAD = 12e-15
-# wiring of each latch, stack and output node, from the extraction of the first layout (13.8 fF on a latch node)
-SHIFTER_WIRE = 14e-15
-INPUT_PASS_SCALES = [0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 0.9, 1.0]
-# duty-cycle distortion that the extraction of the layout adds at tt, the mean of two extracted runs either
-# side of the chosen pass gate (+26.7 ps against +73.7 ps in the sweep at 0.45, -18.8 against +42.1 at 0.55)
-EXTRACTED_DCD = -55e-12
-
-# name, oxide and channel, drain, gate, source, body
-SHIFTER_DEVICES = [
-    ("inv_n", "lv_n", "din_b", "din", "vss", "vss"),
-    ("inv_p", "lv_p", "din_b", "din", "vddl", "vddl"),
-    ("pass_n", "lv_n", "din_d", "vddl", "din", "vss"),
-    ("pass_p", "lv_p", "din_d", "vss", "din", "vddl"),
-    ("pull_a", "lv_n", "stack_a", "din_d", "vss", "vss"),
-    ("pull_b", "lv_n", "stack_b", "din_b", "vss", "vss"),
-    ("cascode_a", "hv_n", "latch_a", "bias", "stack_a", "vss"),
-    ("cascode_b", "hv_n", "latch_b", "bias", "stack_b", "vss"),
-    ("latch_a", "hv_p", "latch_a", "latch_b", "vdd", "vdd"),
-    ("latch_b", "hv_p", "latch_b", "latch_a", "vdd", "vdd"),
-    ("out_n", "hv_n", "out", "latch_a", "vss", "vss"),
-    ("out_p", "hv_p", "out", "latch_a", "vdd", "vdd"),
-    ("out_b_n", "hv_n", "out_b", "latch_b", "vss", "vss"),
-    ("out_b_p", "hv_p", "out_b", "latch_b", "vdd", "vdd"),
-    ("bias_source", "hv_p", "bias", "vss", "vdd", "vdd"),
-    ("bias_upper", "hv_n", "bias", "bias", "bias_mid", "vss"),
-    ("bias_lower", "hv_n", "bias_mid", "bias_mid", "vss", "vss"),
-]
-# the cascode gates sit two thick-oxide diodes above ground, fed by a long pmos: high enough for a strong
-# pull-down, low enough that an off thin-oxide drain stays under vddl (width, length)
-BIAS_DEVICES = {"bias_source": (0.5, 10.0), "bias_upper": (1.0, 0.45), "bias_lower": (1.0, 0.45)}
-SHIFTER_DEVICE = {"lv_n": LV["n"], "lv_p": LV["p"], "hv_n": DEVICE["n"], "hv_p": DEVICE["p"]}
-
-
-def shifter_sizes(stack, pass_scale):
-    """Widths of every shifter device for one stack width and pass gate scale."""
-    wn, wp = INPUT_INVERTER
-    on, op = OUTPUT_INVERTER
-    widths = {"inv_n": wn, "inv_p": wp, "pass_n": wn * pass_scale, "pass_p": wp * pass_scale,
-              "pull_a": stack, "pull_b": stack, "cascode_a": stack, "cascode_b": stack,
-              "latch_a": LATCH_WIDTH, "latch_b": LATCH_WIDTH,
-              "out_n": on, "out_p": op, "out_b_n": on, "out_b_p": op}
-    sizes = {}
-    for name, kind, *_ in SHIFTER_DEVICES:
-        length = LV_LENGTH if kind.startswith("lv") else LENGTH[kind[-1]]
-        if name in BIAS_DEVICES:
-            width, length = BIAS_DEVICES[name]
-            sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, **fingers_of(width)}
-            continue
-        sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, **fingers_of(widths[name])}
-    return sizes
-
-
-def shifter_deck(corner, candidates):
-    """One shifter of flat kit devices for each candidate, all on one din with a lone pulse."""
-    rise = 1e-9
-    lines = [f"level shifter candidates at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}",
-             "vlow vddl 0 {vddl}",
-             f"vdin din 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {{vddl}} {rise + PULSE:g} {{vddl}} "
-             f"{rise + PULSE + EDGE:g} 0)"]
-    saved = ["v(vdd)", "v(vddl)", "v(din)"]
-    for k, sizes in enumerate(candidates):
-        def net(name):
-            return name if name in ("din", "vdd", "vddl") else ("0" if name == "vss" else f"c{k}_{name}")
-        for name, kind, drain, gate, source, body in SHIFTER_DEVICES:
-            size = sizes[name]
-            lines += row_lines(f"x{k}_{name}", net(drain), net(gate), net(source), net(body), size["device"], size,
-                               size["l"])
-        lines += [f"cload{k}a {net('out')} 0 {SHIFTER_LOAD:g}", f"cload{k}b {net('out_b')} 0 {SHIFTER_LOAD:g}"]
-        lines += [f"cwire{k}_{name} {net(name)} 0 {SHIFTER_WIRE:g}"
-                  for name in ("latch_a", "latch_b", "stack_a", "stack_b", "out", "out_b")]
-        saved += [f"v({net('out')})", f"v({net('out_b')})"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "tran 1p 4n 0 2p", f"wrdata shifter.txt {' '.join(saved)}", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def pulse_delays(columns, prefix=""):
-    """Delays of out and out_b after the rising and the falling din edge of a lone pulse (s).
-
-    None when an output does not cross mid-supply exactly once after each edge."""
-    time = columns["time"]
-    low = columns["v(vddl)"][0] / 2
-    high = columns["v(vdd)"][0] / 2
-    din = edges.crossings(time, columns["v(din)"], low)
-    if [d for _, d in din] != [1, -1]:
-        raise RuntimeError("din of the shifter bench is no lone pulse")
-    found = {}
-    for output, senses in (("out", (1, -1)), ("out_b", (-1, 1))):
-        points = edges.crossings(time, columns[f"v({prefix}{output})"], high)
-        if [d for _, d in points] != list(senses):
-            return None
-        for (edge, _), (crossing, _), kind in zip(din, points, ("rise", "fall")):
-            found[f"{output}_{kind}"] = crossing - edge
-    return found
-
-
-def run_shifters(corner, candidates, folder):
-    sim.run(shifter_deck(corner, candidates), folder)
-    columns = edges.read(Path(folder) / "shifter.txt")
-    return [pulse_delays(columns, f"c{k}_") for k, _ in enumerate(candidates)]
-
-
-def shifter_dcd(delays):
-    """Mean delay of the two outputs after the rising din edge less that after the falling edge (s)."""
-    return (delays["out_rise"] + delays["out_b_rise"] - delays["out_fall"] - delays["out_b_fall"]) / 2
-
-
-def size_shifter(folder, corner_name="tt"):
-    """Stack width from the weakest pull-down, then the input pass gate against the input inverter."""
-    folder = Path(folder)
-    locked = sim.corners()
-    cases = [dataclasses.replace(locked[name], name=f"{locked[name].process}_{temp:g}c", temp=temp,
-                                 vdd=SHIFTER_VDD, params={**locked[name].params, "vddl": SHIFTER_VDDL})
-             for name, temp in SHIFTER_CASES]
-
-    # stack width: the narrowest whose lone pulse flips both outputs within the target everywhere
-    candidates = [shifter_sizes(w, 1.0) for w in STACK_WIDTHS]
-    sweep = {}
-    for case in cases:
-        found = run_shifters(case, candidates, folder / case.name)
-        sweep[case.name] = {f"{w:g}": None if d is None else round(max(d.values()) * 1e12, 1)
-                            for w, d in zip(STACK_WIDTHS, found)}
-    worst = []
-    for w in STACK_WIDTHS:
-        values = [sweep[case.name][f"{w:g}"] for case in cases]
-        worst.append(None if None in values else max(values))
-    stack, delay = first(worst, STACK_WIDTHS, lambda d: d is not None and d <= SHIFTER_TARGET * 1e12)
-
-    # pass gate: the input inverter's delay, so both data edges take as long
-    corner = locked[corner_name]
-    candidates = [shifter_sizes(stack, s) for s in INPUT_PASS_SCALES]
-    found = run_shifters(corner, candidates, folder / "pass")
-    dcd = [shifter_dcd(d) for d in found]
-    choice = min(range(len(INPUT_PASS_SCALES)), key=lambda k: abs(dcd[k] + EXTRACTED_DCD))
-    sizes = candidates[choice]
-    return {
-        "cases": [c.name for c in cases], "vdd": SHIFTER_VDD, "vddl": SHIFTER_VDDL,
-        "target_ps": SHIFTER_TARGET * 1e12, "load_ff": SHIFTER_LOAD * 1e15,
-        "stack_um": stack, "worst_delay_ps": delay, "stack_sweep_ps": sweep,
-        "pass_scale": INPUT_PASS_SCALES[choice], "extracted_dcd_ps": EXTRACTED_DCD * 1e12,
-        "pass_dcd_ps": {f"{s:g}": round(d * 1e12, 2) for s, d in zip(INPUT_PASS_SCALES, dcd)},
-        "check": {k: round(v * 1e12, 2) for k, v in found[choice].items()},
-        "devices": [{"name": name, "kind": kind, "drain": drain, "gate": gate, "source": source, "body": body,
-                     **sizes[name]} for name, kind, drain, gate, source, body in SHIFTER_DEVICES],
     }
 
 

@@ -1,12 +1,10 @@
 pre-driver switch gate timing and supply current
-* din and din_b are ideal complementary square waves, as the level shifter gives them, and the loads
-* are kit switches at fixed bias; all belong to the bench
+* din is an ideal square wave and the loads are kit switches at fixed bias; both belong to the bench
 .include $ROOT/build/sizing/lvds_predriver.param
 
 vsup vdd 0 {vdd}
 vdin din 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
-vdinb din_b 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
-xdut din din_b gp_outp gp_outn gn_outp gn_outn vdd 0 lvds_predriver
+xdut din gp_outp gp_outn gn_outp gn_outn vdd 0 lvds_predriver
 
 * switches of the stage's size, drains at the output common mode, sources at the tail levels of tt
 vout out 0 1.25
