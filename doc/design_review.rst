@@ -48,7 +48,7 @@ Findings
      - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
      - medium
      - The crossing study adds ss and sf at -40 °C and 125 °C with ``vdd`` 3.6 V and ``vddl`` 1.08 V and runs the ``edge`` bench there. The ``dc`` bench reaches its states by a transient on ``din``.
-     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx`` (at most 11.5 ps, ``doc/edge.rst``). The level shifter is not placed yet (part:level_shifter), so the bench cannot yet show a latch that fails to flip, and its runs at the crossings wait for study:crossings. The ``startup`` bench, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V.
+     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx`` (at most 11.5 ps, ``doc/edge.rst``). A level shifter sized by a kit sweep at these four crossings flips a lone 1 ns pulse at each of them on its extracted cell (518 to 910 ps, commit 63023a9), but it is not placed in ``lvds_tx`` yet (part:level_shifter). Placed, its unequal output edges held VOD near 0 V for about 100 ps at one edge direction and its ff_cold operating point failed in some runs (commit b5e14e3). The bench therefore cannot yet show a latch that fails to flip, and its runs at the crossings wait for study:crossings. The ``startup`` bench, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V.
    * - DR7
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium
