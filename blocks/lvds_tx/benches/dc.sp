@@ -5,16 +5,28 @@ transmitter output levels in both logic states, 100 ohm across the pins and no l
 
 .param start=100n hold=2.1u edge=100p
 vsup vdd 0 {vdd}
+vvddl vddl 0 {vddl}
 vvbg vbg 0 {vbg}
 * din high from 0.1 us, low from 2.2 us; each state is held 2.1 us
-vdin din 0 pwl(0 0 {start} 0 {start + edge} {vdd} {start + hold} {vdd} {start + hold + edge} 0)
+vdin din 0 pwl(0 0 {start} 0 {start + edge} {vddl} {start + hold} {vddl} {start + hold + edge} 0)
 
 rload outp outn 100
-xdut din vbg outp outn vdd 0 lvds_tx
+xdut din vbg outp outn vdd vddl 0 lvds_tx
 
 * Gear integration, because the trapezoidal rule at a 20 ns step left VOD off by up to 8 mV and
 * dvos by 6 mV against a 2 ns run; with gear the figures agree within 0.5 mV
 .options method=gear
+* Start values for the operating point with din low, near those of a nominal run. With the
+* level shifter's latch alone set, 27 of the 200 mismatch runs of the dc bench failed their
+* operating point; with these, about a third of the ff_cold runs still do (doc/lvds_tx.rst).
+* Each latch node stands on a line of its own with a plain number, because ngspice passes over a
+* line whose node is absent but fails on an expression there or on a line of two.
+.nodeset v(xdut.xshifter.latch_a)=3.3
+.nodeset v(xdut.xshifter.latch_b)=0
+.nodeset v(outp)=1.05 v(outn)=1.45 v(xdut.vcm_ref)=1.25 v(xdut.shifted)=0
+.nodeset v(xdut.ref_source)=2.4 v(xdut.ref_fixed)=0.9 v(xdut.ref_cmfb)=2.6
+.nodeset v(xdut.ref_control)=0.9 v(xdut.tail_p)=1.8 v(xdut.tail_n)=0.9
+.nodeset v(xdut.gp_outp)=3.3 v(xdut.gn_outp)=3.3 v(xdut.gp_outn)=0 v(xdut.gn_outn)=0
 
 .control
 set num_threads=1

@@ -6,16 +6,29 @@ transmitter eye with PRBS7 through the 50 cm line, at the 100 ohm termination
 
 .param bitrate=1e9
 .param din_edge=50p
-* din swings to vdd until the level shifter is placed, then to vddl
-.param din_high={vdd}
+.param din_high={vddl}
 * 16 bits of lead-in, 127 of pattern and one more, because the line delays the last bit past 143 UI
 .csparam rate={bitrate}
 .csparam stop={144 / bitrate}
 
 vsup vdd 0 {vdd}
+vsupl vddl 0 {vddl}
 vvbg vbg 0 {vbg}
-xdut din vbg outp outn vdd 0 lvds_tx
+xdut din vbg outp outn vdd vddl 0 lvds_tx
 xload outp outn rxp rxn test_load
+
+* KLU, because with the default sparse solver the extracted cell and the line ran 2 to 4 times
+* slower and gave the same figures
+.options klu
+* start the outputs near the levels of the first bit, a one, because from 0 V the first Newton
+* step is singular on the sense resistors
+.nodeset v(outp)=1.45 v(outn)=1.05
+* the level shifter's latch starts in the state of the first din level, each node on a line of
+* its own with a plain number, because ngspice passes over a line whose node is absent but fails
+* on an expression there or on a line of two; with the outputs alone set, the extracted cell's
+* operating point failed at ff_cold
+.nodeset v(xdut.xshifter.latch_a)=0
+.nodeset v(xdut.xshifter.latch_b)=3.3
 
 .control
 set num_threads=1
