@@ -195,7 +195,7 @@ The figures at 1.6 Gbit/s come from the same sign-off run, which runs the stretc
 
 At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (ss_hot). The supply current rises with the toggle rate, by 0.3 mA at ff_cold.
 
-With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``signoff run signoff/lvds_tx.toml`` in the working tree of the level shifter's commit gives the figures below on the extracted ``lvds_tx``. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot (0.711 UI against 0.7), where the shifter's latch has not finished its slow release when the next edge of a 1 ns bit comes, so the delay through the shifter depends on the bits before (``doc/shifter.rst``). ``idd`` is highest at ff_cold, 0.12 mA under the limit. At 1.6 Gbit/s the height row misses at ss_hot, where five bits are lost, and it is listed in ``signoff/pending``. The first shifter, with two outputs, gave a width of 0.617 UI at ss_hot and lost bits at ss_hot and fs at 1.6 Gbit/s (``signoff sim`` at commit fbacb29).
+With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``signoff sim`` of the ``eye`` bench at each corner on the design of commit eb342a8 gives the figures below on the extracted ``lvds_tx``, with the bench's start values as committed after it. A whole ``signoff run`` of the same design, with only the latch set at the start, gave the same figures within 2.4 mV and 0.002 UI at both rates and within 0.001 mA. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot (0.711 UI against 0.7), where the shifter's latch has not finished its slow release when the next edge of a 1 ns bit comes, so the delay through the shifter depends on the bits before (``doc/shifter.rst``). ``idd`` is highest at ff_cold, 0.12 mA under the limit. At 1.6 Gbit/s the height row misses at ss_hot, where five bits are lost, and it is listed in ``signoff/pending``. The first shifter, with two outputs, gave a width of 0.617 UI at ss_hot and lost bits at ss_hot and fs at 1.6 Gbit/s (``signoff sim`` at commit fbacb29).
 
 .. list-table::
    :header-rows: 1
@@ -209,44 +209,44 @@ With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``si
      - ``width_ui``
      - ``bit_errors``
    * - tt
-     - 666.9
+     - 664.6
      - 0.845
      - 0
-     - 5.117
-     - 660.9
-     - 0.428
+     - 5.116
+     - 658.6
+     - 0.426
      - 0
    * - ss_hot
-     - 587.2
+     - 586.1
      - 0.711
      - 0
      - 4.469
-     - −15.3
+     - −15.6
      - 0.555
      - 5
    * - ff_cold
-     - 762.1
-     - 0.850
+     - 762.3
+     - 0.849
      - 0
      - 5.881
-     - 760.1
+     - 760.3
      - 0.560
      - 0
    * - sf
-     - 668.9
+     - 669.4
      - 0.855
      - 0
-     - 5.147
-     - 656.4
-     - 0.480
+     - 5.148
+     - 659.8
+     - 0.482
      - 0
    * - fs
-     - 663.7
+     - 661.4
      - 0.834
      - 0
-     - 5.088
-     - 656.9
-     - 0.438
+     - 5.087
+     - 656.2
+     - 0.441
      - 0
 
 Each run took 275 to 290 s of wall time at 1 Gbit/s and 202 to 237 s at 1.6 Gbit/s with KLU, at a load of about 8 on 8 cores, against the 90 s budget, which stays listed as budget:eye.

@@ -127,7 +127,7 @@ The output stage was sized by hand against extracted runs of the cell. Its inver
 Layout
 ------
 
-The devices are rows of the library's ``mos_row`` in four rings. The thin-oxide NMOS rows (inverter, pass gate, pull-downs) sit in a p+ ring at the bottom left and the thin-oxide PMOS rows in an n+ well ring on ``vddl`` above them. The thick-oxide NMOS rows sit in a thick-oxide p+ ring at the bottom right and the thick-oxide PMOS rows in a well ring on ``vdd`` above them. The cascodes, bias devices and latch pair come first. The output stage follows in columns, each an NMOS row under its PMOS row with their gate stacks in the middle, so that the two gate verticals of an inverter meet on one track. Between the two bands is a channel of one Metal4 track for each net, with the nets of NMOS rows alone lowest and ``vdd`` under ``vss`` in the middle, so that the rail gates of the pass gates reach them without crossing. Every other terminal reaches its track on a Metal3 vertical through ``glaprim/wiring.py``. The cell measures 137.1 µm × 31.6 µm.
+The devices are rows of the library's ``mos_row`` in four rings. The thin-oxide NMOS rows (inverter, pass gate, pull-downs) sit in a p+ ring at the bottom left and the thin-oxide PMOS rows in an n+ well ring on ``vddl`` above them. The thick-oxide NMOS rows sit in a thick-oxide p+ ring at the bottom right and the thick-oxide PMOS rows in a well ring on ``vdd`` above them. The cascodes, bias devices and latch pair come first. The output stage follows in columns, each an NMOS row under its PMOS row with their gate stacks in the middle, so that the two gate verticals of an inverter meet on one track. Between the two bands is a channel of one Metal4 track for each net, with the nets of NMOS rows alone lowest and ``vdd`` under ``vss`` in the middle, so that the rail gates of the pass gates reach them without crossing. Every other terminal reaches its track on a Metal3 vertical through ``glaprim/wiring.py``. The cell measures 140.2 µm × 32.5 µm.
 
 Testbench
 ---------
@@ -139,7 +139,55 @@ The project's rows in ``signoff/lvds_tx.toml`` are ``shifter_delay`` (every dela
 Results
 -------
 
-RESULTS
+The figures are from ``signoff run signoff/lvds_tx.toml`` on the extracted netlist with R and C, on the design of commit eb342a8 before its benches of ``lvds_tx`` got their last start values, which the ``shifter`` bench does not use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - delay after rising ``din`` (ps)
+     - delay after falling ``din`` (ps)
+     - distortion (ps)
+   * - tt
+     - 680.9
+     - 669.5
+     - +11.4
+   * - ss_hot
+     - 877.0
+     - 594.9
+     - +282.1
+   * - ff_cold
+     - 623.7
+     - 625.0
+     - −1.3
+   * - sf
+     - 662.8
+     - 657.1
+     - +5.7
+   * - fs
+     - 702.9
+     - 681.6
+     - +21.3
+   * - ss, −40 °C, 3.6 V, 1.08 V
+     - 602.0
+     - 540.5
+     - +61.5
+   * - ss, 125 °C, 3.6 V, 1.08 V
+     - 860.6
+     - 688.5
+     - +172.1
+   * - sf, −40 °C, 3.6 V, 1.08 V
+     - 627.1
+     - 590.7
+     - +36.4
+   * - sf, 125 °C, 3.6 V, 1.08 V
+     - 936.2
+     - 765.4
+     - +170.8
+
+A lone 1 ns bit flips ``out`` both ways within 1000 ps at every corner and crossing, so ``shifter_delay`` and ``shifter_delay_weak`` are met. ``shifter_dcd`` is met at four corners and misses at ss_hot, where the bit comes out 282 ps short. There the latch node ``latch_b`` rises 890 ps after the rising ``din`` edge, so it has not finished when the falling edge comes 1 ns later, and from that lower level it falls through the threshold of ``sense_b`` early. The same holds at the 125 °C crossings. After a long bit the two delays differ by 22 ps or less at every corner (the ``edge`` bench, ``doc/edge.rst``). In a deck of single and long bits at ss_hot, not kept, the delays after a ``din`` edge spread from 630 to 877 ps, and the eye at 1 Gbit/s keeps 0.711 UI (``doc/eye.rst``). A faster release needs a stronger latch PMOS, which the pull-down must then overcome. In a kit sweep at ss_hot a 4.5 µm PMOS over 30 µm stacks released ``latch_b`` 12 % sooner (409 against 465 ps after ``latch_a`` fell), and on the extracted cell a 4.5 µm PMOS over 28 µm stacks slowed the delays at tt, ff_cold, sf and fs by 30 to 70 ps, so neither was kept. The miss is listed in ``signoff/pending``.
+
+The first shifter with two outputs (commit b5e14e3) met all three rows alone, with its distortion, the mean of both outputs, within ±14 ps at the corners. It failed in ``lvds_tx``, because its outputs did not switch together (``doc/edge.rst``).
 
 Verification
 ------------

@@ -14,17 +14,11 @@ vvbg vbg 0 {vbg}
 vdin din 0 0
 xdut din vbg outp outn vdd vddl 0 lvds_tx
 
-* Start values for the operating point with din low, near those of a nominal run. With the
-* level shifter's latch alone set, 27 of the 200 mismatch runs of the dc bench failed their
-* operating point; with these, about a third of the ff_cold runs still do (doc/lvds_tx.rst).
-* Each latch node stands on a line of its own with a plain number, because ngspice passes over a
-* line whose node is absent but fails on an expression there or on a line of two.
-.nodeset v(xdut.xshifter.latch_a)=3.3
+* the level shifter's latch starts in the state of the first din level; each node stands on a
+* line of its own, because ngspice fails a line of two whose first node is absent. Without them
+* the extracted cell's operating point at ff_cold failed in some runs.
+.nodeset v(xdut.xshifter.latch_a)={vdd}
 .nodeset v(xdut.xshifter.latch_b)=0
-.nodeset v(outp)=1.05 v(outn)=1.45 v(xdut.vcm_ref)=1.25 v(xdut.shifted)=0
-.nodeset v(xdut.ref_source)=2.4 v(xdut.ref_fixed)=0.9 v(xdut.ref_cmfb)=2.6
-.nodeset v(xdut.ref_control)=0.9 v(xdut.tail_p)=1.8 v(xdut.tail_n)=0.9
-.nodeset v(xdut.gp_outp)=3.3 v(xdut.gn_outp)=3.3 v(xdut.gp_outn)=0 v(xdut.gn_outn)=0
 
 * the same current into each pin, from one control voltage that the waveform keeps
 vkick kick 0 pwl(0 0 {start} 0 {start + rise} 1)

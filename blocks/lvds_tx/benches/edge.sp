@@ -22,11 +22,10 @@ xload outp outn rxp rxn test_load
 * start the outputs near the levels of din low, because from 0 V the first Newton step is
 * singular on the sense resistors
 .nodeset v(outp)=1.05 v(outn)=1.45
-* the level shifter's latch starts in the state of the first din level, each node on a line of
-* its own with a plain number, because ngspice passes over a line whose node is absent but fails
-* on an expression there or on a line of two; with the outputs alone set, the extracted cell's
-* operating point failed at ff_cold
-.nodeset v(xdut.xshifter.latch_a)=3.3
+* the level shifter's latch starts in the state of the first din level; each node stands on a
+* line of its own, because ngspice fails a line of two whose first node is absent. Without them
+* the extracted cell's operating point at ff_cold failed in some runs.
+.nodeset v(xdut.xshifter.latch_a)={vdd}
 .nodeset v(xdut.xshifter.latch_b)=0
 
 .control
