@@ -82,7 +82,7 @@ The pull-down is weakest with ss or sf transistors, ``vdd`` at 3.6 V and ``vddl`
 
 The input pass gate is then scaled against the input inverter at tt. The shifter's distortion here is the delay of ``out`` after the rising ``din`` edge less that after the falling edge. The pre-driver, the stage and their wiring lengthen a high bit by about 18 ps at tt, so the sweep aims the shifter's extracted distortion at +18 ps. Extraction adds −69 ps against the sweep at the chosen scale (+12.4 ps extracted against +81.1 ps, taken while ``slow`` still had a 1.5 µm NMOS), and the sweep chooses 0.4 of the inverter, +81.5 ps in the sweep.
 
-The output stage was sized by hand against extracted runs of the cell. Its inverters and nands are balanced, and ``sense_b`` has the stronger PMOS because it drives the pass gate and the output nand's input behind it.
+The widths of the output stage were chosen from extracted runs of the cell, not by a sweep of the sizing. Its inverters and nands are balanced, and ``sense_b`` has the stronger PMOS because it drives the pass gate and the output nand's input behind it.
 
 .. list-table::
    :header-rows: 1
