@@ -35,7 +35,7 @@ Ports
      - Metal4, 2 µm
      - ground and substrate
 
-The output is a current so that it can be tied straight to ``ref_control`` of ``lvds_stage``. It is 87.5 µA at the nominal common mode and covers 13 µA to 162 µA within 3 mV of input, which is the controlled reference for a mismatch of 15 % either way between tail source and sink.
+The output is a current so that it can be tied straight to ``ref_control`` of ``lvds_stage``. It is 87.5 µA at the nominal common mode and covers 13 µA to 162 µA, the controlled reference for a mismatch of 15 % either way between tail source and sink. That range takes 3.7 mV of input at tt and 7.5 mV at ss_hot, where the current flattens near its top.
 
 Design
 ------
@@ -125,7 +125,7 @@ The degeneration and the zero resistor are one string of 8 segments, with ``vss`
      -
    * - input offset, one sigma
      - 3.56 mV (pair 1.47 mV, load 3.24 mV)
-     - 3.37 mV
+     - 3.45 mV
 
 The unity-gain frequency lies 8 % above gm / (2π C) on the schematic and 5 % above it after extraction, and ``tests/test_cmamp.py`` holds the schematic within 15 % of the hand figure. The hand output resistance takes the tails' ``gds`` alone, at the drain voltages that the sizing leaves them at ss_hot. At the stage's drain voltages at tt the same deck gives 1.15 kΩ, and the switches in series with the tails account for the rest.
 
@@ -137,14 +137,16 @@ The bias mirror is placed on top, the pair and the output mirror below it, then 
 Testbench
 ---------
 
-The ``cmamp`` bench (``blocks/lvds_tx/benches/cmamp.sp``) ties ``outp`` and ``outn`` together to ``cm``, feeds ``vcm_ref`` at 1.25 V and ``ibias`` with an ideal 25 µA, and loads ``ref_control`` with one reference unit of the controlled sink mirror. An ideal loop through a filter with a pole at a nanohertz sets ``cm`` so that the output carries the sink's nominal reference of 87.5 µA. The offset is ``cm`` minus ``vcm_ref`` at that point, and the gain and unity-gain frequency are taken from ``ctrl`` over ``cm`` in an ac sweep, with the test signal added to ``cm`` in series. The range figures are the shifts of ``cm`` that take the output to 162 µA and to 13 µA.
+The ``cmamp`` bench (``blocks/lvds_tx/benches/cmamp.sp``) ties ``outp`` and ``outn`` together to ``cm``, feeds ``vcm_ref`` at 1.25 V and ``ibias`` with an ideal 25 µA, and loads ``ref_control`` with one reference unit of the controlled sink mirror. A voltage source drives ``cm``. A dc sweep from 1.1 V to 1.4 V in 2 mV steps finds roughly where the output current crosses 13 µA and 162 µA, and a second sweep in 20 µV steps from 1 mV below the first crossing to 1 mV above the second finds by interpolation where it crosses 13 µA, the sink's nominal reference of 87.5 µA and 162 µA. The offset is ``cm`` minus ``vcm_ref`` at the nominal crossing, and the range figures are the shifts of ``cm`` from there to the other two. The gain and unity-gain frequency are taken from ``ctrl`` over ``cm`` in an ac sweep at the nominal crossing.
+
+An earlier form of the bench held the output at 87.5 µA with a behavioural loop through a filter with a pole at a nanohertz. In the CI run of commit ceaf7dc one of its operating points converged only by ngspice's transient fallback, and at ff_cold ngspice had not finished after 30 minutes. Its loop had a gain of 1 kΩ from the current error to ``cm``, so an offset of 2.5 mV left the output 2.5 µA short of the reference, and the range figures were taken short of 162 µA and 13 µA by a few µA as well. The swept bench reads the offset about 0.06 mV higher and ``cmamp_range_high`` at ss_hot 5.0 mV where the loop gave 2.6 mV, because the output current flattens near 162 µA at that corner.
 
 The offset budget follows from the 50 mV of ``dvos`` at 3 sigma, which is split evenly. The sense resistors take 25 mV. Their mismatch moves VOS by VOD / 2 times their relative difference between the two states, which the rppd mismatch terms put at 2.1 mV at 3 sigma. The amplifier takes the other 25 mV. Its offset moves VOS alike in both states, so it enters the VOS window rather than ``dvos``, and takes 25 mV of the 125 mV half-window, of which 8 mV may be systematic.
 
 Results
 -------
 
-The figures below are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit b86036d, on the extracted netlist with wire resistance and capacitance.
+The figures below are from ``signoff sim signoff/lvds_tx.toml cmamp -j 8`` at commit c15728b, on the extracted netlist with wire resistance and capacitance. The mismatch rows give the mean ± 3 sigma over 40 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -158,48 +160,64 @@ The figures below are from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/ru
      - fs
    * - ``cmamp_gain`` (dB)
      - at least 40
-     - 48.69
-     - 48.92
-     - 48.14
-     - 48.84
-     - 48.52
+     - 48.73
+     - 48.94
+     - 48.19
+     - 48.87
+     - 48.57
    * - ``cmamp_ugf`` (kHz)
      - 120 to 500
-     - 260.9
+     - 261.0
      - 183.8
-     - 357.2
+     - 357.3
      - 264.5
      - 257.3
    * - ``cmamp_offset`` (mV)
      - ±8
-     - 2.49
-     - 2.96
-     - 2.20
-     - 2.43
      - 2.55
+     - 3.04
+     - 2.25
+     - 2.49
+     - 2.61
    * - ``cmamp_offset_mismatch`` (mV)
      - ±25
-     - −7.57 to 12.67
-     - −7.20 to 13.25
-     - −7.56 to 12.09
-     - −7.50 to 12.49
-     - −7.64 to 12.87
+     - −7.73 to 12.96
+     - −7.39 to 13.61
+     - −7.73 to 12.35
+     - −7.65 to 12.76
+     - −7.82 to 13.17
    * - ``cmamp_range_high`` (mV)
      - 0 to 10
-     - 1.54
-     - 2.60
-     - 1.38
-     - 1.54
-     - 1.54
+     - 1.56
+     - 4.99
+     - 1.40
+     - 1.57
+     - 1.57
    * - ``cmamp_range_low`` (mV)
      - −10 to 0
+     - −2.17
+     - −2.49
+     - −2.00
      - −2.13
-     - −2.44
-     - −1.82
-     - −2.08
-     - −2.18
+     - −2.22
+   * - ``cmamp_range_high_mismatch`` (mV)
+     - 0 to 10
+     - 1.47 to 1.68
+     - −1.10 to 12.03
+     - 1.31 to 1.51
+     - 1.47 to 1.68
+     - 1.47 to 1.68
+   * - ``cmamp_range_low_mismatch`` (mV)
+     - −10 to 0
+     - −2.35 to −2.02
+     - −2.67 to −2.33
+     - −2.17 to −1.86
+     - −2.30 to −1.98
+     - −2.40 to −2.06
 
-Every row is met at every corner. Over 40 samples the offset has a mean of 2.55 mV and a sigma of 3.37 mV at tt (2.27 to 3.03 mV and 3.27 to 3.42 mV over the corners), against a Pelgrom estimate of 3.56 mV. The mean is mostly systematic. ``ctrl`` sits at 1.21 V to drive the degenerated device while the load diode sits at 0.63 V, and 48.7 dB of gain refers the difference to the input as 2.1 mV. The cell draws 131 µA from ``vdd`` at tt, of which 25 µA is the bias and 87.5 µA the current into the stage's sink reference.
+Every row is met at every corner but ``cmamp_range_high_mismatch`` at ss_hot, which is listed in ``signoff/pending``. At ss_hot the output current flattens as it nears 162 µA. Over the nominal sweep it reaches 158 µA at 1.256 V, 164 µA at 1.260 V and 201 µA at 1.4 V, with ``ctrl`` at 1.84 V of the 2.08 V it reaches at the top. Of the 40 samples the shift to 162 µA lies between 2.97 mV and 11.64 mV, and four need more than 9.7 mV. The rows under mismatch were added after that sweep had shown them. A source and sink mismatch of 15 % at ss_hot would then leave VOS up to 12 mV off at 3 sigma, against the 10 mV that the row allows.
+
+Over 40 samples the offset has a mean of 2.61 mV and a sigma of 3.45 mV at tt (2.31 to 3.11 mV and 3.35 to 3.50 mV over the corners), against a Pelgrom estimate of 3.56 mV. The mean is mostly systematic. ``ctrl`` sits at 1.23 V to drive the degenerated device while the load diode sits at 0.63 V, and 48.7 dB of gain refers the difference to the input as 2.2 mV. The cell draws 134 µA from ``vdd`` at tt, of which 25 µA is the bias and 87.5 µA the current into the stage's sink reference.
 
 Loop margin
 -----------
