@@ -38,7 +38,7 @@ Findings
      - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
      - medium
      - Both pairs switch at the same instant, and make-before-break comes from overlap within each pair.
-     - ``lvds_predriver`` switches both pairs from one ``din`` with overlap within each pair, and its rows in ``signoff/lvds_tx.toml`` hold the P to N skew under 20 ps at tt and a positive overlap in each pair at every corner (``doc/predriver.rst``). It is placed in ``lvds_tx`` (``doc/lvds_tx.rst``). The ``edge`` bench on the extracted ``lvds_tx`` meets the rows ``rise`` and ``fall`` at all five corners, with 20 to 80 % differential edges at the termination of at most 104.6 ps and 72.6 ps against 350 ps (``doc/edge.rst``). Its ``din`` still drives the pre-driver at 3.3 V, and the edges through the level shifter wait for part:level_shifter.
+     - ``lvds_predriver`` switches both pairs from one ``din`` with overlap within each pair, and its rows in ``signoff/lvds_tx.toml`` hold the P to N skew under 20 ps at tt and a positive overlap in each pair at every corner (``doc/predriver.rst``). It is placed in ``lvds_tx`` behind the level shifter, which gives it one signal, so that no skew between two shifter outputs reaches the gates (``doc/lvds_tx.rst``, ``doc/shifter.rst``). A first shifter with two outputs led its falling output by 34 to 92 ps and held VOD near 0 V for about 100 ps at each edge of one direction (commit b5e14e3). With ``din`` at ``vddl`` through the shifter of one output, the ``edge`` bench on the extracted ``lvds_tx`` meets the rows ``rise`` and ``fall`` at all five corners, with 20 to 80 % differential edges at the termination of at most 85.5 ps and 70.7 ps against 350 ps (``doc/edge.rst``).
    * - DR5
      - A fault patch that halves the unit width shared by the mirror reference and outputs keeps the ratio at 140. The tail moves from 3.60 to 3.57 mA, VOD stays near 355 mV and the fault is never caught.
      - medium
@@ -48,7 +48,7 @@ Findings
      - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
      - medium
      - The crossing study adds ss and sf at -40 °C and 125 °C with ``vdd`` 3.6 V and ``vddl`` 1.08 V and runs the ``edge`` bench there. The ``dc`` bench reaches its states by a transient on ``din``.
-     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx`` (at most 11.5 ps, ``doc/edge.rst``). A level shifter sized by a kit sweep at these four crossings flips a lone 1 ns pulse at each of them on its extracted cell (518 to 910 ps, commit 63023a9), but it is not placed in ``lvds_tx`` yet (part:level_shifter). Placed, its unequal output edges held VOD near 0 V for about 100 ps at one edge direction and its ff_cold operating point failed in some runs (commit b5e14e3). The bench therefore cannot yet show a latch that fails to flip, and its runs at the crossings wait for study:crossings. The ``startup`` bench, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V.
+     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx``, now with ``din`` through the level shifter (at most 22.1 ps, ``doc/edge.rst``). The level shifter is sized by a kit sweep at these four crossings, and on its extracted cell it flips a lone 1 ns pulse at each of them within 541 to 936 ps (``doc/shifter.rst``). At ss_hot and at the 125 °C crossings that bit comes out 171 to 282 ps short, because the latch has not finished its release, and ``shifter_dcd`` misses at ss_hot. The ``edge`` runs at the crossings wait for study:crossings. The ``startup`` bench, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V.
    * - DR7
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium
@@ -80,7 +80,7 @@ The rule adopted applies to the part that is not built yet.
      - The eye rows pass when the transmitter loses bits or inverts the data. The eye script reads only the termination waveform, so a bit dropped by a slow level shifter at ss_hot reads as a good bit of the other value. An extra inverter swaps ``outp`` and ``outn`` unseen, because VOD is a magnitude and the eye is symmetric.
      - high
      - The eye script is given the sent PRBS7 bits, classes each received bit by its sent value after one fixed delay, and fails on any wrong bit. ``din`` high means ``outp`` above ``outn``.
-     - ``glaprim/checks/eye.py`` reads the sent bits from the generator of the bench's ``din`` source, finds one delay, and prints ``bit_errors``, which the project row ``bit_errors`` (at most 0) holds at every corner. ``tests/test_eye.py`` counts a lost lone bit as one error and an inverted output as more than 50, and ``doc/eye.rst`` gives the figures after extraction. After extraction no bit was wrong at any of the five corners, at 1 Gbit/s and at 1.6 Gbit/s.
+     - ``glaprim/checks/eye.py`` reads the sent bits from the generator of the bench's ``din`` source, finds one delay, and prints ``bit_errors``, which the project row ``bit_errors`` (at most 0) holds at every corner. ``tests/test_eye.py`` counts a lost lone bit as one error and an inverted output as more than 50, and ``doc/eye.rst`` gives the figures after extraction. With ``din`` through the level shifter, after extraction no bit is wrong at any of the five corners at 1 Gbit/s, and at 1.6 Gbit/s five bits are lost at ss_hot, which the stretch row lists.
    * - 2
      - The start-up row passes when the bias core never starts. A dead core leaves ``vptat`` near 0 V and VOS flat, which counts as settled to its own final value at once. The enable row has the same weakness.
      - high
@@ -90,7 +90,7 @@ The rule adopted applies to the part that is not built yet.
      - At ss, -40 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the crossing study runs only the ``dc`` and ``edge`` benches with 5 ns bits. A level shifter of 1.5 ns passes there, although a lone 1 ns bit is lost.
      - medium
      - The ``eye`` bench also runs at 1 Gbit/s at the four crossings with ``vdd`` 3.6 V and ``vddl`` 1.08 V, and the received bits are compared with the sent bits.
-     - The ``eye`` bench and its bit comparison are built (``doc/eye.rst``). The crossing runs wait for the level shifter, because ``din`` still swings to ``vdd``, and stay listed in ``signoff/pending`` as review:3.
+     - The ``eye`` bench and its bit comparison are built, and ``din`` swings to ``vddl`` through the level shifter (``doc/eye.rst``). The runs at the four crossings wait for the crossing study and stay listed in ``signoff/pending`` as review:3.
    * - 4
      - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
      - high

@@ -8,9 +8,9 @@ Testbench
 
 ``lvds_tx`` drives the test load (``blocks/lvds_tx/benches/test_load.sp``) with 50 cm of LTRA line, the package parasitics and 100 Ω between ``rxp`` and ``rxn``. ``vdd`` is the corner's supply and ``vbg`` is an ideal source at the ``ptat_bias`` sizing's value for the corner, as in the ``dc`` testbench.
 
-``din`` is an ideal source with 50 ps edges that swings from 0 V to the parameter ``din_high``. The transient starts from the operating point with ``din`` low. Five pulses of 5 ns from 0.5 ns give two lead-in bits (1, 0) and the eight measured bits 1, 0, 1, 0, 1, 0, 1, 0, after which ``din`` stays low. The lead-in bits put the line and its reflections into the same state before the first measured edge as before every later one. The run stops at 54 ns with a maximum step of 10 ps, because the last bit reaches the termination about 3.4 ns after ``din`` and its level is read up to 4.5 ns after its edge. The deck writes ``time``, ``v(din)``, ``v(rxp)`` and ``v(rxn)`` to ``edge.txt`` in the run folder.
+``din`` is an ideal source with 50 ps edges that swings from 0 V to the parameter ``din_high``. The transient starts from the operating point with ``din`` low. Five pulses of 5 ns from 0.5 ns give two lead-in bits (1, 0) and the eight measured bits 1, 0, 1, 0, 1, 0, 1, 0, after which ``din`` stays low. The lead-in bits put the line and its reflections into the same state before the first measured edge as before every later one. The run stops at 56 ns with a maximum step of 10 ps, because the last bit reaches the termination 4.0 to 4.6 ns after ``din``, the level shifter included, and its level is read up to 4.5 ns after its edge. Before the shifter was placed the delay was 3.4 ns and the run stopped at 54 ns. The deck writes ``time``, ``v(din)``, ``v(rxp)`` and ``v(rxn)`` to ``edge.txt`` in the run folder.
 
-Until the level shifter is placed, ``din`` drives the pre-driver directly, so ``din_high`` is ``{vdd}``. With the level shifter, ``din_high`` becomes ``{vddl}`` and the instance gains the ``vddl`` pin, which the deck already supplies from the corner's ``vddl``.
+``din_high`` is the corner's ``vddl``, so ``din`` enters through the level shifter. The deck solves with KLU and starts the operating point near its levels with ``din`` low (``.nodeset`` on the outputs and on the level shifter's latch), because from 0 V the first Newton step of the schematic is singular on the sense resistors, and with the outputs alone set the extracted cell's operating point failed at ff_cold.
 
 On the schematic at tt the 10 ps step reads the rise 0.2 ps, the fall 0.7 ps and the distortion 0.5 ps slower than a 2 ps step (62.39 against 62.15 ps, 45.24 against 44.55 ps, 9.06 against 8.59 ps). A 20 ps step reads them 1.7, 3.1 and 1.9 ps slower, and a 50 ps step 9.6, 16.1 and 4.4 ps slower. These runs used ``glaprim.sim`` on the schematic of commit fd09f7f with the deck's ``tran`` line changed, from a script that is not kept.
 
@@ -53,7 +53,57 @@ Rows
 Results
 -------
 
-The figures are from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` at commit fd09f7f, on the extracted ``lvds_tx`` with wire resistance and capacitance. The swing is the settled level after the first measured rise, and the delay runs from the first measured ``din`` edge to the 0 V crossing it causes.
+With the level shifter placed and ``din`` at ``vddl`` levels, ``signoff run signoff/lvds_tx.toml`` on the design of commit eb342a8 gives the figures below on the extracted ``lvds_tx`` with wire resistance and capacitance. The delay runs from the first measured ``din`` edge to the 0 V crossing it causes, and the wall time is that of each single-thread run at a load of about 8 on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise (ps)
+     - fall (ps)
+     - ``dcd`` (ps)
+     - swing (mV)
+     - delay (ns)
+     - wall time (s)
+   * - tt
+     - 74.9
+     - 54.3
+     - 0.4
+     - ±347
+     - 4.15
+     - 95
+   * - ss_hot
+     - 77.5
+     - 70.7
+     - 22.1
+     - ±304
+     - 4.56
+     - 105
+   * - ff_cold
+     - 85.5
+     - 55.1
+     - 13.7
+     - ±397
+     - 3.99
+     - 91
+   * - sf
+     - 75.7
+     - 55.6
+     - 4.5
+     - ±348
+     - 4.13
+     - 85
+   * - fs
+     - 77.0
+     - 54.2
+     - 7.4
+     - ±345
+     - 4.18
+     - 87
+
+All three rows are met at every corner. A high bit is longer than a low bit at every corner. The level shifter adds 0.6 to 1.0 ns of delay and moves the rise and fall by less than 20 ps, because the pre-driver still sets the slope of the switch gates. The distortion is largest at ss_hot (22.1 ps), and the sizing balanced the shifter's two data paths at tt. The runs take 85 to 105 s against the 60 s budget, which stays listed as budget:edge.
+
+Before the level shifter was placed, the figures were those of ``signoff run signoff/lvds_tx.toml --only spec -j 3`` at commit fd09f7f, on the extracted ``lvds_tx`` with wire resistance and capacitance. The swing is the settled level after the first measured rise, and the delay runs from the first measured ``din`` edge to the 0 V crossing it causes.
 
 .. list-table::
    :header-rows: 1
@@ -101,9 +151,11 @@ The figures are from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` at co
      - 3.38
      - 184
 
-All three rows are met at every corner. Each of the four rises and each of the four falls of a run agree within 0.2 ps. On the extracted cell the rise is about 45 ps slower than the fall at tt, while on the schematic the two are 62 and 45 ps.
+All three rows were met at every corner. Each of the four rises and each of the four falls of a run agree within 0.2 ps. On the extracted cell the rise is about 45 ps slower than the fall at tt, while on the schematic the two are 62 and 45 ps.
 
-The CPU time is that of the single ngspice thread of each run. The machine was shared at a load of 14 to 18 on 8 cores, so each run took about twice as long in wall time (372 to 516 s). One run takes three to four times the 60 s budget of an extracted ``edge`` run in glaprim architecture, section Flow and CI, and the overrun is listed in ``signoff/pending``. The time grows with the number of time points at the 10 ps step, 3.4 to 4.5 s of CPU time per ns of simulated time on the extracted cell.
+The first level shifter, with two outputs into a pre-driver with two inputs, gave no figure at any corner (``signoff sim`` at commit fbacb29). After every falling ``din`` edge the differential voltage stayed within about 30 mV of 0 V for about 100 ps and crossed 0 V three times, so the script refused the edge. The shifter's falling output led its rising one by 34 to 92 ps, and the pre-driver turned that lead into skew between the P and N switch gates, the stall of DR4. The level shifter of one output above has no such skew.
+
+The CPU times in the table are those of the single ngspice thread of each run with the default solver. The machine was shared at a load of 14 to 18 on 8 cores, so each run took about twice as long in wall time (372 to 516 s). One run takes three to four times the 60 s budget of an extracted ``edge`` run in glaprim architecture, section Flow and CI, and the overrun is listed in ``signoff/pending``. The time grows with the number of time points at the 10 ps step, 3.4 to 4.5 s of CPU time per ns of simulated time on the extracted cell. With ``.options klu`` the same extracted run at tt took 74 s of wall time against 277 s with the default solver, both at a load of about 14 on 8 cores (``signoff sim`` of the bench and a copy with KLU at commit 34e35f0), and the rise, fall and distortion agreed within 0.02 ps, so the deck now uses KLU.
 
 Verification
 ------------
@@ -112,4 +164,4 @@ Verification
 
 The same test file runs the bench on the schematic at tt through ``glaprim.sim`` and measures the first measured rise and fall again with ngspice ``meas``, with the same windows and levels. On the schematic of commit bfba1ee ``meas`` gave 62.35 ps and 45.24 ps, and the script 62.355 ps and 45.234 ps. The test allows 0.5 ps, which catches a factor of 2 and a rise taken for a fall.
 
-The level shifter is not placed yet, so this bench cannot yet show a latch that fails to flip or the level shifter's distortion. The runs at the crossings wait for the crossing study.
+The runs at the crossings wait for the crossing study.

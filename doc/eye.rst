@@ -21,8 +21,8 @@ Testbench
      - 50 ps
      - 0 to 100 % time of each ``din`` edge
    * - ``din_high``
-     - ``{vdd}``
-     - high level of ``din``; becomes ``{vddl}`` with the level shifter
+     - ``{vddl}``
+     - high level of ``din``, which enters through the level shifter
    * - stop time
      - 144 UI
      - 16 UI of lead-in, 127 UI of pattern and 1 UI for the line delay
@@ -77,7 +77,7 @@ Both the height and the width are set by the worst bit and the worst crossing of
 
 A missing file, an empty file, a missing column, a line with a wrong field count or with a field that is no number, a NaN, a falling time, a waveform that ends before 144 UI and a ``din`` that does not carry the stream each end the script with a message on stderr and exit status 1, so the run gives no figure. Up to ten wrong bits are listed as comment lines in the run's ``post.log``.
 
-``idd_ma`` is the current of the ``vdd`` pin alone. Today ``din`` swings to ``vdd`` and no level shifter is placed, so the figure leaves out the level shifter's current. The Budgets table of the glaprim architecture gives the pre-driver and the level shifter together 0.7 mA at tt and 1.4 mA at ff_cold.
+``idd_ma`` is the current of the ``vdd`` pin alone, which carries the level shifter's output stage, the pre-driver and the bridge. The ``vddl`` pin feeds only the shifter's input stage. The Budgets table of the glaprim architecture gives the pre-driver and the level shifter together 0.7 mA at tt and 1.4 mA at ff_cold.
 
 Tests
 -----
@@ -113,7 +113,7 @@ The script's height and width were compared once with ngspice ``meas`` on a simu
 Results
 -------
 
-The figures at 1 Gbit/s below come from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` in the working tree at commit 0ae7aac, on the extracted ``lvds_tx`` with wire resistance and capacitance. Sign-off judged the rows ``eye_height``, ``eye_width``, ``idd`` and ``bit_errors`` met at every corner, and no bit was wrong. The run ended in SIGNOFF FAIL for its spec stage because ``signoff/pending`` still listed the eye rows that it met, besides the open rows of other parts, and those eye rows have since been removed.
+Before the level shifter was placed, with ``din`` at ``vdd`` levels driving the pre-driver directly, the figures at 1 Gbit/s came from ``signoff run signoff/lvds_tx.toml --only spec -j 3`` in the working tree at commit 0ae7aac, on the extracted ``lvds_tx`` with wire resistance and capacitance. Sign-off judged the rows ``eye_height``, ``eye_width``, ``idd`` and ``bit_errors`` met at every corner, and no bit was wrong. The run ended in SIGNOFF FAIL for its spec stage because ``signoff/pending`` still listed the eye rows that it met, besides the open rows of other parts, and those eye rows have since been removed.
 
 .. list-table::
    :header-rows: 1
@@ -195,10 +195,66 @@ The figures at 1.6 Gbit/s come from the same sign-off run, which runs the stretc
 
 At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (ss_hot). The supply current rises with the toggle rate, by 0.3 mA at ff_cold.
 
+With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``signoff sim`` of the ``eye`` bench at each corner on the design of commit eb342a8 gives the figures below on the extracted ``lvds_tx``, with the bench's start values as committed after it. A whole ``signoff run`` of the same design, with only the latch set at the start, gave the same figures within 2.4 mV and 0.002 UI at both rates and within 0.001 mA. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot (0.711 UI against 0.7), where the shifter's latch has not finished its slow release when the next edge of a 1 ns bit comes, so the delay through the shifter depends on the bits before (``doc/shifter.rst``). ``idd`` is highest at ff_cold, 0.12 mA under the limit. At 1.6 Gbit/s the height row misses at ss_hot, where five bits are lost, and it is listed in ``signoff/pending``. The first shifter, with two outputs, gave a width of 0.617 UI at ss_hot and lost bits at ss_hot and fs at 1.6 Gbit/s (``signoff sim`` at commit fbacb29).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 Gbit/s ``height_mv``
+     - ``width_ui``
+     - ``bit_errors``
+     - ``idd_ma``
+     - 1.6 Gbit/s ``height_mv``
+     - ``width_ui``
+     - ``bit_errors``
+   * - tt
+     - 664.6
+     - 0.845
+     - 0
+     - 5.116
+     - 658.6
+     - 0.426
+     - 0
+   * - ss_hot
+     - 586.1
+     - 0.711
+     - 0
+     - 4.469
+     - −15.6
+     - 0.555
+     - 5
+   * - ff_cold
+     - 762.3
+     - 0.849
+     - 0
+     - 5.881
+     - 760.3
+     - 0.560
+     - 0
+   * - sf
+     - 669.4
+     - 0.855
+     - 0
+     - 5.148
+     - 659.8
+     - 0.482
+     - 0
+   * - fs
+     - 661.4
+     - 0.834
+     - 0
+     - 5.087
+     - 656.2
+     - 0.441
+     - 0
+
+Each run took 275 to 290 s of wall time at 1 Gbit/s and 202 to 237 s at 1.6 Gbit/s with KLU, at a load of about 8 on 8 cores, against the 90 s budget, which stays listed as budget:eye.
+
 Run time
 --------
 
-The times below are the CPU seconds of each single-thread ngspice run of the sign-off run, read from the process table while they ran. The machine had 8 cores and carried other work, 15 to 32 runnable processes during the runs at 1 Gbit/s and about 15 during those at 1.6 Gbit/s, so the figures are an upper bound for an idle core. The same tt run at 1.6 Gbit/s took about 390 s under the heavier load.
+The times below are the CPU seconds of each single-thread ngspice run of the sign-off run at commit 0ae7aac, before the level shifter was placed, read from the process table while they ran. The machine had 8 cores and carried other work, 15 to 32 runnable processes during the runs at 1 Gbit/s and about 15 during those at 1.6 Gbit/s, so the figures are an upper bound for an idle core. The same tt run at 1.6 Gbit/s took about 390 s under the heavier load.
 
 .. list-table::
    :header-rows: 1
@@ -222,9 +278,9 @@ The times below are the CPU seconds of each single-thread ngspice run of the sig
      - 531
      - about 295
 
-Every run is far over the budget of 90 s on one thread, and the ten runs of a sign-off take about 68 minutes of one core, about 34 minutes on the 2 cores of CI. The overrun is listed in ``signoff/pending`` as budget:eye. The bench has not been shortened yet. Two measurements show what can be gained without touching a row:
+Every run is far over the budget of 90 s on one thread, and the ten runs of a sign-off took about 68 minutes of one core with the default solver, about 34 minutes on the 2 cores of CI. The overrun is listed in ``signoff/pending`` as budget:eye. The bench has not been shortened. Two measurements show what can be gained without touching a row, and the deck now uses the first:
 
-- The same extracted deck at tt with ``.options klu`` took 206 s of CPU under the heavier load and gave the same height, width and ``idd`` within 0.01 mV, 0.0001 UI and 0.0001 mA. The kit's own start-up file warns that KLU does not work for every simulation.
+- The same extracted deck at tt with ``.options klu`` took 206 s of CPU under the heavier load and gave the same height, width and ``idd`` within 0.01 mV, 0.0001 UI and 0.0001 mA. A second pair of runs at commit 34e35f0 (``signoff sim`` of the bench and a copy with KLU) took 286 s against 595 s of wall time at a load of about 14 and gave the same eye within 0.01 mV. The kit's own start-up file warns that KLU does not work for every simulation, so a run that fails to converge will show as a row without a value.
 - On the schematic at tt, a maximum step of 20 ps instead of 10 ps took 18 s instead of 33 s and gave 683.8 mV and 0.984 UI instead of 684.6 mV and 0.985 UI.
 
 The pattern cannot be cut, because the specification asks for PRBS7. The schematic run takes about 33 s at tt and 1 Gbit/s, so the extracted netlist's size, not the line, sets the cost.

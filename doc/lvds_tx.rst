@@ -1,19 +1,21 @@
 Transmitter
 ===========
 
-``lvds_tx`` is the 1 Gbit/s LVDS transmitter laid out as one cell from four signed-off cells: the first pre-driver ``lvds_predriver``, the H-bridge ``lvds_stage``, the reference chain ``lvds_ref`` and the common-mode amplifier ``lvds_cmamp``. ``din`` drives the pre-driver at 3.3 V, whose four outputs switch the bridge, and ``din`` high puts ``outp`` above ``outn``. ``lvds_ref`` turns ``vbg`` into the references of the tail source (``ref_source``) and of the fixed sink part (``ref_fixed``), into the 25 µA bias of the amplifier (``ref_cmfb``) and into ``vcm_ref``. The amplifier senses ``outp`` and ``outn`` through its two 10 kΩ rppd resistors and drives the reference of the controlled sink part (``ref_control``), which closes the common-mode loop.
+``lvds_tx`` is the 1 Gbit/s LVDS transmitter laid out as one cell from five signed-off cells: the level shifter ``lvds_shifter``, the pre-driver ``lvds_predriver``, the H-bridge ``lvds_stage``, the reference chain ``lvds_ref`` and the common-mode amplifier ``lvds_cmamp``. ``din`` arrives at ``vddl`` levels, the level shifter turns it into the 3.3 V signal ``shifted``, and the pre-driver's four outputs switch the bridge. ``din`` high puts ``outp`` above ``outn``. ``lvds_ref`` turns ``vbg`` into the references of the tail source (``ref_source``) and of the fixed sink part (``ref_fixed``), into the 25 µA bias of the amplifier (``ref_cmfb``) and into ``vcm_ref``. The amplifier senses ``outp`` and ``outn`` through its two 10 kΩ rppd resistors and drives the reference of the controlled sink part (``ref_control``), which closes the common-mode loop.
 
-The generator is ``blocks/lvds_tx/transmitter.py`` and the template ``blocks/lvds_tx/lvds_tx.spice.j2``. The level shifter, the ``en`` pin and ``ptat_bias`` are not placed yet, so ``vbg`` is a pin fed by the testbenches at the ``ptat_bias`` sizing's value for the corner.
+The generator is ``blocks/lvds_tx/transmitter.py`` and the template ``blocks/lvds_tx/lvds_tx.spice.j2``. The ``en`` pin and ``ptat_bias`` are not placed yet, so ``vbg`` is a pin fed by the testbenches at the ``ptat_bias`` sizing's value for the corner.
 
 Floorplan
 ---------
 
-The cell is 239.6 µm × 172.0 µm. ``lvds_ref`` spans the top. Under it, a band of 10 µm holds the Metal4 tracks that carry its outputs across. The row below has ``lvds_cmamp`` at the left edge, a supply channel of 14 µm, ``lvds_stage`` with its top aligned to the amplifier's, and ``lvds_predriver`` right of the stage with its gate straps beside the stage's gate bars. The area exceeds the 200 µm × 150 µm target, because ``lvds_ref`` alone is 239.6 µm wide.
+The cell is 309.0 µm × 172.0 µm. ``lvds_ref`` spans the top. Under it, a band of 10 µm holds the Metal4 tracks that carry its outputs across. The row below has ``lvds_cmamp`` at the left edge, a supply channel of 14 µm, ``lvds_stage`` with its top aligned to the amplifier's, and ``lvds_predriver`` right of the stage with its gate straps beside the stage's gate bars. ``lvds_shifter`` sits 4 µm under the pre-driver, left sides aligned so that it stays clear of the stage, and its output rises on Metal5 through the gap to the pre-driver's input track. Its ``din`` and ``vddl`` tracks run on Metal4 to the right edge, its ground joins the stage's ground bus and its supply the pre-driver's well ring on Metal5. The area exceeds the 200 µm × 150 µm target, because ``lvds_ref`` alone is 239.6 µm wide and the level shifter, 140.2 µm wide, reaches 69.4 µm past it.
 
 The top-level wiring runs horizontally on Metal4 and vertically on Metal5, which none of the placed cells uses outside the capacitor arrays. The ``vdd`` and ``vss`` trunks are 3 µm of TopMetal1 in the channel, and each cell's supply bus is extended on its own layer into the channel and stacked up to the trunk. The outputs leave the bridge's Metal3 straps on 2 µm of Metal5 down to the bottom edge, and the sense wires reach them from the amplifier's resistor ends on Metal4 under the stage. ``glaprim/wiring.py`` keeps every wire and via stack at the kit's spacing from the placed cells and from other nets, and refuses a layout that does not.
 
 Pins
 ----
+
+The subcircuit's pins are, in order, ``din vbg outp outn vdd vddl vss``.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +25,7 @@ Pins
      - function
    * - ``din``
      - Metal4, right
-     - data input at 3.3 V CMOS levels, high drives ``outp`` above ``outn``
+     - data input at ``vddl`` CMOS levels, high drives ``outp`` above ``outn``
    * - ``vbg``
      - Metal5, top
      - bandgap voltage from the testbench until ``ptat_bias`` is placed
@@ -33,6 +35,9 @@ Pins
    * - ``vdd``
      - TopMetal1, bottom, 3 µm
      - 3.3 V supply
+   * - ``vddl``
+     - Metal4, right
+     - 1.2 V core supply of the level shifter's input stage
    * - ``vss``
      - TopMetal1, bottom, 3 µm
      - ground and substrate
@@ -40,9 +45,9 @@ Pins
 DC levels
 ---------
 
-The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω and drives ``din`` high at 0.1 µs and low at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. One extracted run at tt took 16 s on one thread with a stop time of 5.5 µs, before the stop was cut to 4.3 µs.
+The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω, feeds ``vddl`` from the corner's parameter and drives ``din`` from 0 V to ``vddl`` at 0.1 µs and back at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. It sets the level shifter's latch to its state with ``din`` low (``.nodeset``), because without it the extracted cell's operating point failed at ff_cold. Set values on the references, the tails, the switch gates and the outputs as well left 21 of the 200 mismatch runs failing, the nominal ff_cold run among them, and a shunt of 1e12 Ω from every node to ground, which an earlier version of the bench used with the first shifter, left 12 failing, so neither is used. One extracted run at tt took 16 s on one thread with a stop time of 5.5 µs, before the stop was cut to 4.3 µs.
 
-The figures below come from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/run`` on a clean clone at commit cb48491, on the extracted netlist with R and C. ΔVOD and ΔVOS are the mean minus and plus three sigma over 40 fixed-seed mismatch samples.
+The figures below come from ``signoff run signoff/lvds_tx.toml`` on the design of commit eb342a8, on the extracted netlist with R and C, with ``din`` through the level shifter. At 27 of the 200 mismatch samples the operating point failed, most of them at ff_cold, so ΔVOD and ΔVOS have no figure from sign-off and are listed in ``signoff/pending``. With the first shifter 188 of the 200 ran and gave ΔVOD within −0.13 to +0.17 mV and ΔVOS within −3.39 to +1.82 mV, mean and three sigma at the worst corner (commit 7f55365).
 
 .. list-table::
    :header-rows: 1
@@ -50,33 +55,21 @@ The figures below come from ``signoff run signoff/lvds_tx.toml``, run by ``.ci/r
    * - corner
      - VOD, din high, low (mV)
      - VOS, din high, low (V)
-     - ΔVOD (mV)
-     - ΔVOS (mV)
    * - tt
-     - 363.9, 363.9
-     - 1.2508, 1.2513
-     - -0.13 to +0.12
-     - -2.83 to +1.96
+     - 363.1, 363.1
+     - 1.2502, 1.2507
    * - ss_hot
-     - 319.0, 319.0
-     - 1.2557, 1.2560
-     - -0.16 to +0.15
-     - -2.38 to +1.66
+     - 318.4, 318.4
+     - 1.2552, 1.2555
    * - ff_cold
-     - 416.4, 416.4
-     - 1.2520, 1.2525
-     - -0.12 to +0.12
-     - -3.33 to +2.30
+     - 415.4, 415.4
+     - 1.2513, 1.2518
    * - sf
-     - 365.5, 365.5
-     - 1.2511, 1.2516
-     - -0.12 to +0.12
-     - -2.85 to +1.98
+     - 364.7, 364.7
+     - 1.2505, 1.2510
    * - fs
-     - 362.4, 362.4
-     - 1.2506, 1.2510
-     - -0.13 to +0.12
-     - -2.81 to +1.95
+     - 361.6, 361.6
+     - 1.2500, 1.2504
 
 VOD follows the tail current, and ff_cold is the highest because ``lvds_ref``'s currents run about 13 to 16 % high there (rppd at bcs and −40 °C). It stays under the 450 mV limit. VOS lies within 1.250 to 1.256 V at every corner.
 
@@ -91,9 +84,9 @@ Faults
      - caught by
    * - tail source at half width
      - ``tests/faults/tail_source_half_width.patch`` halves the source mirror's output units in the sizing and keeps its reference
-     - ``spec:vod``
+     - ``spec:vod`` before the level shifter was placed; now the faulty cell's operating point fails at ff_cold and one more corner, so the row has runs without a value and the fault is listed in ``signoff/pending``
    * - one sense resistor open
      - ``tests/faults/cmfb_resistor_open.patch`` leaves out the wire from the ``outp`` resistor end to ``outp`` in the generator
-     - ``spec:vos`` and ``lvs``
+     - ``lvs``; ``spec:vos`` before the level shifter was placed, now listed in ``signoff/pending`` because the faulty netlist has no node for the latch value that the ``dc`` bench sets, and ngspice stops on that line
 
 Each fault build remakes ``lvds_tx`` alone with ``python3 -m blocks.lvds_tx.build --only lvds_tx``.

@@ -1,7 +1,7 @@
-First pre-driver
-================
+Pre-driver
+==========
 
-``lvds_predriver`` drives the four switch gates of ``lvds_stage`` from one data input ``din`` at 3.3 V. It is a tapered chain of ``sg13_hv_nmos`` and ``sg13_hv_pmos`` inverters in two branches. Branch A (``a1``, ``a2``) gives ``din`` again on ``drive_a``, and branch B gives its inverse on ``drive_b`` through one inverter ``b1``. A pass gate in front of ``b1``, an NMOS with its gate on ``vdd`` beside a PMOS with its gate on ``vss``, stands in for the delay of ``a1``, so that ``drive_a`` and ``drive_b`` switch at the same instant with edges of the same slope. Each drive node feeds one P-gate driver and one N-gate driver.
+``lvds_predriver`` drives the four switch gates of ``lvds_stage`` from one data input ``din`` at 3.3 V, the output of the level shifter in ``lvds_tx``. It is a tapered chain of ``sg13_hv_nmos`` and ``sg13_hv_pmos`` inverters in two branches. Branch A (``a1``, ``a2``) gives ``din`` again on ``drive_a``, and branch B gives its inverse on ``drive_b`` through one inverter ``b1``. A pass gate in front of ``b1``, an NMOS with its gate on ``vdd`` beside a PMOS with its gate on ``vss``, stands in for the delay of ``a1``, so that ``drive_a`` and ``drive_b`` switch at the same instant with edges of the same slope. Each drive node feeds one P-gate driver and one N-gate driver.
 
 The final drivers are skewed to give make-before-break within each pair. The P-gate drivers have a strong pull-down and a weak pull-up, so a PMOS switch turns on before its partner turns off. The N-gate drivers have a strong pull-up and a weak pull-down, so the NMOS pair overlaps in the same way. The P pair and the N pair still switch together, because the mean of the two crossings of each pair is the same for both pairs. ``din`` high drives ``gp_outp`` low and ``gn_outn`` high, so ``outp`` is above ``outn``.
 
@@ -131,4 +131,4 @@ Verification
 
 ``tests/test_edges.py`` checks the script on synthetic edges of known skew in both orders, a skew of 20.5 ps and an overlap of −1 ps past the limits, a worst edge in the middle of the run, and a missing column, a gate that stops switching, a swapped pair and a file with a NaN, which must all fail. ``tests/test_predriver.py`` builds the cell and checks its ports on metal, the four gate outputs on Metal2 or above, both rings closed around every gate and no ``m=`` on a subcircuit of the project. It also runs the bench on the schematic at tt with ngspice ``meas`` on the first rising and falling edge. ``meas`` gave −1.338 ps and −1.708 ps, and the script gave the same figures to 0.001 ps.
 
-The pass gate is needed only while ``din`` is a single signal. The final pre-driver, fed by the complementary outputs of the level shifter, comes with issue 20.
+This is the final pre-driver. The level shifter gives one output (``doc/shifter.rst``), so the pre-driver makes the complement itself and no skew between two shifter outputs reaches the switch gates. A shifter with two outputs and a pre-driver with two inputs was built first, and on the extracted cells its falling output led the rising one by 34 to 92 ps at tt, which held VOD near 0 V for about 100 ps at every edge of one direction (commit b5e14e3).

@@ -29,17 +29,18 @@ def test_ports_on_the_edges(transmitter):
     box = cell.bbox
     assert cell.port("outp").rect.y0 == box.y0 and cell.port("outn").rect.y0 == box.y0
     assert cell.port("din").rect.x1 == box.x1
+    assert cell.port("vddl").rect.x1 == box.x1
     assert cell.port("vbg").rect.y1 == box.y1
     for name in ("outp", "outn", "vdd", "vss"):
         assert min(cell.port(name).rect.width, cell.port(name).rect.height) >= 2.0 - 1e-9, name
 
 
-def test_netlist_joins_the_four_cells(transmitter):
+def test_netlist_joins_the_five_cells(transmitter):
     _, _, folder = transmitter
     text = (folder / "build/spice/lvds_tx.spice").read_text()
     assert layout.subckt_ports(text, "lvds_tx") == PORTS
     body = text[text.index(".subckt lvds_tx "):]
-    for name in ("lvds_predriver", "lvds_stage", "lvds_ref", "lvds_cmamp"):
+    for name in ("lvds_shifter", "lvds_predriver", "lvds_stage", "lvds_ref", "lvds_cmamp"):
         assert re.search(rf"^X\S+ .* {name}$", body, re.M), name
     assert not re.search(r"\bm=", body.split(".ends")[0])
 

@@ -9,6 +9,7 @@ from blocks.lvds_tx import sizing
 from blocks.lvds_tx.cmfb import lvds_cmamp
 from blocks.lvds_tx.predriver import lvds_predriver
 from blocks.lvds_tx.reference import bench_parameters as reference_parameters, lvds_ref
+from blocks.lvds_tx.shifter import lvds_shifter
 from blocks.lvds_tx.stage import lvds_stage
 from blocks.lvds_tx.transmitter import lvds_tx
 
@@ -35,6 +36,12 @@ def predriver_parameters(parameters):
     return "\n".join(lines) + "\n"
 
 
+def shifter_parameters():
+    """Output load of the level shifter bench."""
+    return ("* written by blocks/lvds_tx/build.py from the sizing\n"
+            f".param shifter_load={sizing.SHIFTER_LOAD * 1e15:g}f\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blocks.lvds_tx.build")
     parser.add_argument("--root", default="build")
@@ -46,8 +53,9 @@ def main(argv=None):
     sizing.write(parameters, root / "sizing" / "lvds_tx.json")
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
     (root / "sizing" / "lvds_predriver.param").write_text(predriver_parameters(parameters))
+    (root / "sizing" / "lvds_shifter.param").write_text(shifter_parameters())
     (root / "sizing" / "lvds_ref.param").write_text(reference_parameters(parameters, sim.corners()))
-    generators = [lvds_stage, lvds_predriver, lvds_ref, lvds_cmamp, lvds_tx]
+    generators = [lvds_stage, lvds_shifter, lvds_predriver, lvds_ref, lvds_cmamp, lvds_tx]
     names = [generator.__name__ for generator in generators]
     unknown = sorted(set(args.only or []) - set(names))
     if unknown:

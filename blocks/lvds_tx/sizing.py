@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -197,6 +198,7 @@ def size(folder="build/sizing/lvds_tx", corner_name="ss_hot"):
         "output_units": units, "current_ma": round(controlled * 1e3, 4),
         "reference_ua": round(controlled / units * 1e6, 3)}
     result["predriver"] = size_predriver(result, folder / "predriver")
+    result["shifter"] = size_shifter(folder / "shifter")
     result["reference"] = size_reference(result, folder)
     result["cmfb"] = size_cmfb(result, folder / "cmfb")
     return result
@@ -229,9 +231,9 @@ PREDRIVER_STAGES = [
 ]
 
 
-def fingers_of(width):
+def fingers_of(width, least=1):
     """A total width as whole fingers of at most MAX_FINGER, each on the 50 nm grid."""
-    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+    count = max(least, math.ceil(width / MAX_FINGER - 1e-9))
     finger = max(0.5, round(width / count / 0.05) * 0.05)
     return {"w": round(finger, 2), "fingers": count, "total": round(finger * count, 2)}
 
@@ -396,6 +398,233 @@ def size_predriver(parameters, folder, corner_name="tt"):
                     "n": {"device": DEVICE["n"], "l": LENGTH["n"], **stages[name]["n"]},
                     "p": {"device": DEVICE["p"], "l": LENGTH["p"], **stages[name]["p"]}}
                    for name, kind, source, drain in PREDRIVER_STAGES],
+    }
+
+
+# level shifter: the weakest pull-down against the latch (DR6)
+SHIFTER_CASES = [("ss_hot", -40), ("ss_hot", 125), ("sf", -40), ("sf", 125)]
+SHIFTER_VDD = 3.6
+SHIFTER_VDDL = 1.08
+LV = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+LV_LENGTH = 0.13
+PULSE = 1e-9
+STACK_WIDTHS = [12.0, 16.0, 20.0, 24.0, 28.0]
+SHIFTER_TARGET = 850e-12
+LATCH_WIDTH = 3.0
+INPUT_INVERTER = (4.0, 8.0)
+INPUT_PASS_SCALES = [0.3, 0.35, 0.4, 0.45, 0.5, 0.6]
+# the pre-driver's first stage, as a capacitance on out
+SHIFTER_LOAD = 12e-15
+# wiring of the latch, stack and output nodes, from the extraction of a first layout (12 to 46 fF)
+SHIFTER_WIRE = {"latch_a": 25e-15, "latch_b": 25e-15, "stack_a": 12e-15, "stack_b": 12e-15, "out": 25e-15}
+# wiring of each net of the output stage, from the extraction of a first layout of a wider stage
+STAGE_WIRE = {"sense_a": 9e-15, "sense_b": 14e-15, "reset": 10e-15, "watch": 6e-15, "slow": 9e-15, "settled": 12e-15,
+              "set": 12e-15, "set_pull": 4e-15, "out_pull": 6e-15}
+# duty-cycle distortion that the extraction of the layout adds at tt: +12.4 ps extracted against +81.1 ps
+# in the sweep, at the pass gate it chose
+EXTRACTED_DCD = -69e-12
+# the pre-driver, the stage and their wiring lengthen a high bit by about 18 ps at tt (the first edge runs
+# through this shifter), so the shifter aims its own extracted distortion there
+CHAIN_DCD = 18e-12
+
+# name, oxide and channel, drain, gate, source, body
+SHIFTER_CORE = [
+    ("inv_n", "lv_n", "din_b", "din", "vss", "vss"),
+    ("inv_p", "lv_p", "din_b", "din", "vddl", "vddl"),
+    ("pass_n", "lv_n", "din_d", "vddl", "din", "vss"),
+    ("pass_p", "lv_p", "din_d", "vss", "din", "vddl"),
+    ("pull_a", "lv_n", "stack_a", "din_d", "vss", "vss"),
+    ("pull_b", "lv_n", "stack_b", "din_b", "vss", "vss"),
+    ("cascode_a", "hv_n", "latch_a", "bias", "stack_a", "vss"),
+    ("cascode_b", "hv_n", "latch_b", "bias", "stack_b", "vss"),
+    ("latch_a", "hv_p", "latch_a", "latch_b", "vdd", "vdd"),
+    ("latch_b", "hv_p", "latch_b", "latch_a", "vdd", "vdd"),
+    ("bias_source", "hv_p", "bias", "vss", "vdd", "vdd"),
+    ("bias_upper", "hv_n", "bias", "bias", "bias_mid", "vss"),
+    ("bias_lower", "hv_n", "bias_mid", "bias_mid", "vss", "vss"),
+]
+
+
+# out = nand(reset, set): set falls once latch_a has fallen, while latch_b has been low for a while
+# (settled high), and reset rises once latch_b has fallen. Each path has an inverter, one more stage
+# (the nand to set, the pass gate to reset) and the output nand, so both data edges take as long.
+# settled follows latch_b late after it falls and early after it rises, so that it outlasts the latch's
+# slow release of latch_a and yet is low again before the next falling edge.
+SHIFTER_STAGE = [
+    ("sense_a_n", "hv_n", "sense_a", "latch_a", "vss", "vss"),
+    ("sense_a_p", "hv_p", "sense_a", "latch_a", "vdd", "vdd"),
+    ("sense_b_n", "hv_n", "sense_b", "latch_b", "vss", "vss"),
+    ("sense_b_p", "hv_p", "sense_b", "latch_b", "vdd", "vdd"),
+    ("reset_n", "hv_n", "reset", "vdd", "sense_b", "vss"),
+    ("reset_p", "hv_p", "reset", "vss", "sense_b", "vdd"),
+    ("watch_n", "hv_n", "watch", "latch_b", "vss", "vss"),
+    ("watch_p", "hv_p", "watch", "latch_b", "vdd", "vdd"),
+    ("slow_n", "hv_n", "slow", "watch", "vss", "vss"),
+    ("slow_p", "hv_p", "slow", "watch", "vdd", "vdd"),
+    ("settled_n", "hv_n", "settled", "slow", "vss", "vss"),
+    ("settled_p", "hv_p", "settled", "slow", "vdd", "vdd"),
+    ("set_n_sense", "hv_n", "set", "sense_a", "set_pull", "vss"),
+    ("set_n_settled", "hv_n", "set_pull", "settled", "vss", "vss"),
+    ("set_p_sense", "hv_p", "set", "sense_a", "vdd", "vdd"),
+    ("set_p_settled", "hv_p", "set", "settled", "vdd", "vdd"),
+    ("out_n_reset", "hv_n", "out", "reset", "out_pull", "vss"),
+    ("out_n_set", "hv_n", "out_pull", "set", "vss", "vss"),
+    ("out_p_reset", "hv_p", "out", "reset", "vdd", "vdd"),
+    ("out_p_set", "hv_p", "out", "set", "vdd", "vdd"),
+]
+SHIFTER_DEVICES = SHIFTER_CORE + SHIFTER_STAGE
+STAGE_NETS = sorted({row[2] for row in SHIFTER_STAGE} - {"out"})
+# widths of the output stage (um, nmos and pmos); sense_b switches low and sense_a high, which sets
+# the balance of the two data edges
+STAGE_WIDTHS = {"sense_a": (2.0, 3.0), "sense_b": (2.0, 4.0), "reset": (2.0, 4.0), "watch": (2.0, 1.0), "slow": (1.0, 2.0),
+                "settled": (2.0, 1.0), "set": (4.0, 4.0), "out": (6.0, 6.0)}
+# the slow inverter's nmos is long, so that settled rises late and falls early
+STAGE_LENGTHS = {"slow_n": 0.7}
+# two fingers at least, so that every gate bar is wide enough for its stack
+# the cascode gates sit two thick-oxide diodes above ground, fed by a long pmos: high enough for a strong
+# pull-down, low enough that an off thin-oxide drain stays under vddl (width, length)
+BIAS_DEVICES = {"bias_source": (0.5, 10.0), "bias_upper": (1.0, 0.45), "bias_lower": (1.0, 0.45)}
+SHIFTER_DEVICE = {"lv_n": LV["n"], "lv_p": LV["p"], "hv_n": DEVICE["n"], "hv_p": DEVICE["p"]}
+
+
+def stage_width(name, kind):
+    """Width of an output stage device from its gate's entry in STAGE_WIDTHS."""
+    gate = next(g for g in sorted(STAGE_WIDTHS, key=len, reverse=True) if name.startswith(g + "_"))
+    n, p = STAGE_WIDTHS[gate]
+    return n if kind == "hv_n" else p
+
+
+def shifter_sizes(stack, pass_scale):
+    """Widths of every shifter device for one stack width and input pass gate scale."""
+    wn, wp = INPUT_INVERTER
+    widths = {"inv_n": wn, "inv_p": wp, "pass_n": wn * pass_scale, "pass_p": wp * pass_scale,
+              "pull_a": stack, "pull_b": stack, "cascode_a": stack, "cascode_b": stack,
+              "latch_a": LATCH_WIDTH, "latch_b": LATCH_WIDTH}
+    widths.update({name: stage_width(name, kind) for name, kind, *_ in SHIFTER_STAGE})
+    sizes = {}
+    for name, kind, *_ in SHIFTER_DEVICES:
+        length = LV_LENGTH if kind.startswith("lv") else LENGTH[kind[-1]]
+        if name in BIAS_DEVICES:
+            width, length = BIAS_DEVICES[name]
+            sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, **fingers_of(width)}
+            continue
+        length = STAGE_LENGTHS.get(name, length)
+        least = 2 if kind.startswith("hv") and name not in ("cascode_a", "cascode_b", "latch_a", "latch_b") else 1
+        sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, **fingers_of(widths[name], least)}
+    return sizes
+
+
+def row_lines(name, drain, gate, source, body, device, size, length):
+    """A device as mos_row draws it: an odd finger count leaves a dummy between the drain and the outer source.
+
+    The dummy's gate is on the source, so it conducts as soon as the drain lies beyond the source, which
+    matters where the source is a signal (a pass gate)."""
+    lines = [f"{name} {drain} {gate} {source} {body} {device} w={size['total']:g}u l={length:g}u ng={size['fingers']}"]
+    if size["fingers"] % 2:
+        lines.append(f"{name}_dummy {drain} {source} {source} {body} {device} w={size['w']:g}u l={length:g}u ng=1")
+    return lines
+
+
+def shifter_deck(corner, candidates):
+    """One shifter of flat kit devices for each candidate, all on one din with a lone pulse."""
+    rise = 1e-9
+    lines = [f"level shifter candidates at {corner.name}", sim.header(corner), "vsup vdd 0 {vdd}",
+             "vlow vddl 0 {vddl}",
+             f"vdin din 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {{vddl}} {rise + PULSE:g} {{vddl}} "
+             f"{rise + PULSE + EDGE:g} 0)"]
+    saved = ["v(vdd)", "v(vddl)", "v(din)"]
+    for k, sizes in enumerate(candidates):
+        def net(name):
+            return name if name in ("din", "vdd", "vddl") else ("0" if name == "vss" else f"c{k}_{name}")
+        for name, kind, drain, gate, source, body in SHIFTER_DEVICES:
+            size = sizes[name]
+            lines += row_lines(f"x{k}_{name}", net(drain), net(gate), net(source), net(body), size["device"], size,
+                               size["l"])
+        lines.append(f"cload{k} {net('out')} 0 {SHIFTER_LOAD:g}")
+        lines += [f"cwire{k}_{name} {net(name)} 0 {wire:g}" for name, wire in SHIFTER_WIRE.items()]
+        lines += [f"cwire{k}_{name} {net(name)} 0 {STAGE_WIRE[name]:g}" for name in STAGE_NETS]
+        saved.append(f"v({net('out')})")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "tran 1p 4n 0 2p", f"wrdata shifter.txt {' '.join(saved)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_delays(columns, prefix=""):
+    """Delays of out after the rising and the falling din edge of a lone pulse (s).
+
+    None when out does not cross mid-supply exactly once after each edge."""
+    time = columns["time"]
+    low = columns["v(vddl)"][0] / 2
+    high = columns["v(vdd)"][0] / 2
+    din = edges.crossings(time, columns["v(din)"], low)
+    if [d for _, d in din] != [1, -1]:
+        raise RuntimeError("din of the shifter bench is no lone pulse")
+    points = edges.crossings(time, columns[f"v({prefix}out)"], high)
+    if [d for _, d in points] != [1, -1]:
+        return None
+    return {"rise": points[0][0] - din[0][0], "fall": points[1][0] - din[1][0]}
+
+
+def run_shifters(corner, candidates, folder):
+    sim.run(shifter_deck(corner, candidates), folder)
+    columns = edges.read(Path(folder) / "shifter.txt")
+    return [pulse_delays(columns, f"c{k}_") for k, _ in enumerate(candidates)]
+
+
+def shifter_dcd(delays):
+    """How much longer out takes after the rising din edge than after the falling one (s).
+
+    A positive figure shortens every high bit by that much."""
+    return delays["rise"] - delays["fall"]
+
+
+def nearest(values, aim):
+    """Index of the value closest to aim; the first of equals."""
+    if not values:
+        raise ValueError("no values to choose from")
+    return min(range(len(values)), key=lambda k: abs(values[k] - aim))
+
+
+def size_shifter(folder, corner_name="tt"):
+    """Stack width from the weakest pull-down, then the input pass gate against the input inverter."""
+    folder = Path(folder)
+    locked = sim.corners()
+    cases = [dataclasses.replace(locked[name], name=f"{locked[name].process}_{temp:g}c", temp=temp,
+                                 vdd=SHIFTER_VDD, params={**locked[name].params, "vddl": SHIFTER_VDDL})
+             for name, temp in SHIFTER_CASES]
+
+    # stack width: the narrowest whose lone pulse flips out within the target everywhere
+    candidates = [shifter_sizes(w, 1.0) for w in STACK_WIDTHS]
+    sweep = {}
+    for case in cases:
+        found = run_shifters(case, candidates, folder / case.name)
+        sweep[case.name] = {f"{w:g}": None if d is None else round(max(d.values()) * 1e12, 1)
+                            for w, d in zip(STACK_WIDTHS, found)}
+    worst = []
+    for w in STACK_WIDTHS:
+        values = [sweep[case.name][f"{w:g}"] for case in cases]
+        worst.append(None if None in values else max(values))
+    stack, delay = first(worst, STACK_WIDTHS, lambda d: d is not None and d <= SHIFTER_TARGET * 1e12)
+
+    # pass gate: the input inverter's delay, so both data edges take as long
+    corner = locked[corner_name]
+    candidates = [shifter_sizes(stack, s) for s in INPUT_PASS_SCALES]
+    found = run_shifters(corner, candidates, folder / "pass")
+    if None in found:
+        raise RuntimeError("a pass gate candidate of the shifter does not flip out")
+    dcd = [shifter_dcd(d) for d in found]
+    choice = nearest([d + EXTRACTED_DCD for d in dcd], CHAIN_DCD)
+    sizes = candidates[choice]
+    return {
+        "cases": [c.name for c in cases], "vdd": SHIFTER_VDD, "vddl": SHIFTER_VDDL,
+        "target_ps": SHIFTER_TARGET * 1e12, "load_ff": SHIFTER_LOAD * 1e15,
+        "stack_um": stack, "worst_delay_ps": delay, "stack_sweep_ps": sweep,
+        "pass_scale": INPUT_PASS_SCALES[choice], "extracted_dcd_ps": EXTRACTED_DCD * 1e12,
+        "chain_dcd_ps": CHAIN_DCD * 1e12,
+        "pass_dcd_ps": {f"{s:g}": round(d * 1e12, 2) for s, d in zip(INPUT_PASS_SCALES, dcd)},
+        "check": {k: round(v * 1e12, 2) for k, v in found[choice].items()},
+        "devices": [{"name": name, "kind": kind, "drain": drain, "gate": gate, "source": source, "body": body,
+                     **sizes[name]} for name, kind, drain, gate, source, body in SHIFTER_DEVICES],
     }
 
 

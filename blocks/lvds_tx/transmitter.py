@@ -4,13 +4,15 @@ from glaprim.wiring import Router
 from blocks.lvds_tx.cmfb import lvds_cmamp
 from blocks.lvds_tx.predriver import lvds_predriver
 from blocks.lvds_tx.reference import lvds_ref
+from blocks.lvds_tx.shifter import lvds_shifter
 from blocks.lvds_tx.stage import lvds_stage
 
 TEMPLATE = "blocks/lvds_tx/lvds_tx.spice.j2"
-PORTS = ["din", "vbg", "outp", "outn", "vdd", "vss"]
+PORTS = ["din", "vbg", "outp", "outn", "vdd", "vddl", "vss"]
 CHANNEL = 14.0
 BAND = 10.0
 PREDRIVER_GAP = 6.0
+SHIFTER_GAP = 4.0
 WIRE = 0.6
 OUTPUT = 2.0
 SUPPLY = 1.0
@@ -27,8 +29,8 @@ BAND_PITCH = 1.6
 
 
 def lvds_tx(parameters):
-    """The transmitter from its four signed-off cells, wired on Metal4 to TopMetal1."""
-    stage, predriver = lvds_stage(parameters), lvds_predriver(parameters)
+    """The transmitter from its five signed-off cells, wired on Metal4 to TopMetal1."""
+    stage, predriver, shifter = lvds_stage(parameters), lvds_predriver(parameters), lvds_shifter(parameters)
     reference, cmamp = lvds_ref(parameters), lvds_cmamp(parameters)
     cell = Cell("lvds_tx", TEMPLATE, {})
 
@@ -41,6 +43,8 @@ def lvds_tx(parameters):
     stage_x, stage_y = s.dx, s.dy
     p = cell.place(predriver, "predriver", s.bbox.x1 + PREDRIVER_GAP - predriver.bbox.x0,
                    stage_y - PREDRIVER_DROP)
+    # level shifter under the pre-driver, left sides aligned, clear of the stage
+    h = cell.place(shifter, "shifter", p.bbox.x0 - shifter.bbox.x0, p.bbox.y0 - SHIFTER_GAP - shifter.bbox.y1)
     r = cell.place(reference, "ref", -reference.bbox.x0, top + BAND - reference.bbox.y0)
     router = Router(cell)
     bottom = a.bbox.y0
@@ -109,18 +113,38 @@ def lvds_tx(parameters):
         router.stack(net, x_strap, y_track, "metal3", "metal4")
         router.line(net, "metal4", [(x, y_track), (x_strap, y_track)], WIRE)
 
-    # din through the gap and along under the pre-driver to the right edge
-    track = p.port("din").rect
-    x_din = snap(s.bbox.x1 + PREDRIVER_GAP / 2)
-    y_din = snap(track.center[1])
-    router.paint("din", "metal2", Rect(x_din - 0.3, track.y0, track.x0 + 0.2, track.y1), joins=track)
-    router.stack("din", x_din, y_din, "metal2", "metal5")
-    y_run = snap(p.bbox.y0 - 3.0)
-    router.line("din", "metal5", [(x_din, y_din), (x_din, y_run)], WIRE)
-    router.via("din", x_din, y_run, "metal4", "metal5")
-    right = r.bbox.x1
-    router.line("din", "metal4", [(x_din, y_run), (right - WIRE / 2, y_run)], WIRE)
-    cell.add_port("din", "metal4", Rect(right - 2.0, y_run - WIRE / 2, right, y_run + WIRE / 2))
+    # shifter ground to the stage's bus from the left end of its track, its supply up to the pre-driver's ring
+    track = h.port("vss").rect
+    x, y = snap(track.x0 + 0.6), snap(track.center[1])
+    router.stack("vss", x, y, "metal4", "metal5")
+    bus = s.port("vss")
+    bus_x, bus_y = snap(bus.rect.x1 - 1.0), snap(bus.rect.center[1])
+    router.line("vss", "metal5", [(x, y), (x, bus_y), (bus_x, bus_y)], SUPPLY)
+    track = h.port("vdd").rect
+    ring = p.port("vdd").rect
+    x, y = snap(min(track.x1, ring.x1) - 8.0), snap(track.center[1])
+    router.stack("vdd", x, y, "metal4", "metal5")
+    y_ring = snap(ring.center[1])
+    router.line("vdd", "metal5", [(x, y), (x, y_ring)], SUPPLY)
+    router.stack("vdd", x, y_ring, "metal1", "metal5")
+
+    # shifter output up to the pre-driver's input track, through the gap between the two
+    jog = snap(h.bbox.y1 + SHIFTER_GAP / 2)
+    for net, source, target in (("shifted", "out", "din"),):
+        track = p.port(target).rect
+        x, y = router.site(net, p.port(target), "metal5", near=track.x1)
+        lower = h.port(source).rect
+        x_low = snap(min(max(x, lower.x0 + 4.0), lower.x1 - 1.0))
+        y_low = snap(lower.center[1])
+        router.line(net, "metal5", [(x, y), (x, jog), (x_low, jog), (x_low, y_low)], WIRE)
+        router.stack(net, x_low, y_low, "metal4", "metal5")
+
+    # din and vddl along their shifter tracks to the right edge
+    right = max(r.bbox.x1, p.bbox.x1, h.bbox.x1)
+    for net in ("din", "vddl"):
+        track = h.port(net).rect
+        wire = router.paint(net, "metal4", Rect(track.x1 - 0.1, track.y0, right, track.y1), joins=track)
+        cell.add_port(net, "metal4", Rect(right - 2.0, wire.y0, right, wire.y1))
 
     # reference chain to the stage and the amplifier through the band
     band_top = r.bbox.y0

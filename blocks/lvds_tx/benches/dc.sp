@@ -5,16 +5,22 @@ transmitter output levels in both logic states, 100 ohm across the pins and no l
 
 .param start=100n hold=2.1u edge=100p
 vsup vdd 0 {vdd}
+vvddl vddl 0 {vddl}
 vvbg vbg 0 {vbg}
 * din high from 0.1 us, low from 2.2 us; each state is held 2.1 us
-vdin din 0 pwl(0 0 {start} 0 {start + edge} {vdd} {start + hold} {vdd} {start + hold + edge} 0)
+vdin din 0 pwl(0 0 {start} 0 {start + edge} {vddl} {start + hold} {vddl} {start + hold + edge} 0)
 
 rload outp outn 100
-xdut din vbg outp outn vdd 0 lvds_tx
+xdut din vbg outp outn vdd vddl 0 lvds_tx
 
 * Gear integration, because the trapezoidal rule at a 20 ns step left VOD off by up to 8 mV and
 * dvos by 6 mV against a 2 ns run; with gear the figures agree within 0.5 mV
 .options method=gear
+* the level shifter's latch starts in the state of the first din level; each node stands on a
+* line of its own, because ngspice fails a line of two whose first node is absent. Without them
+* the extracted cell's operating point at ff_cold failed in some runs.
+.nodeset v(xdut.xshifter.latch_a)={vdd}
+.nodeset v(xdut.xshifter.latch_b)=0
 
 .control
 set num_threads=1

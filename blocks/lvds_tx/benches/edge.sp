@@ -2,8 +2,7 @@ transmitter edges and duty cycle at the termination through the test load
 .include $ROOT/build/sizing/lvds_ref.param
 .include $ROOT/blocks/lvds_tx/benches/test_load.sp
 
-* din is at vdd levels until the level shifter is placed, then {vddl}
-.param din_high={vdd}
+.param din_high={vddl}
 .param bit=5n
 
 vsup vdd 0 {vdd}
@@ -14,15 +13,28 @@ vvbg vbg 0 {vbg}
 * five pulses, so din stays low after the last bit
 vdin din 0 pulse(0 {din_high} 0.5n 50p 50p {bit - 50p} {2 * bit} 5)
 
-xdut din vbg outp outn vdd 0 lvds_tx
+xdut din vbg outp outn vdd vddl 0 lvds_tx
 xload outp outn rxp rxn test_load
+
+* KLU, because with the default sparse solver the extracted cell and the line ran 2 to 4 times
+* slower and gave the same figures
+.options klu
+* start the outputs near the levels of din low, because from 0 V the first Newton step is
+* singular on the sense resistors
+.nodeset v(outp)=1.05 v(outn)=1.45
+* the level shifter's latch starts in the state of the first din level; each node stands on a
+* line of its own, because ngspice fails a line of two whose first node is absent. Without them
+* the extracted cell's operating point at ff_cold failed in some runs.
+.nodeset v(xdut.xshifter.latch_a)={vdd}
+.nodeset v(xdut.xshifter.latch_b)=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the last bit reaches the termination about 3.5 ns after din and is read up to 90 % of its length
-tran 10p 54n 0 10p
+* the last bit reaches the termination about 4.3 ns after din, the level shifter included, and is
+* read up to 90 % of its length
+tran 10p 56n 0 10p
 wrdata edge.txt v(din) v(rxp) v(rxn)
 .endc
 .end

@@ -6,16 +6,30 @@ transmitter eye with PRBS7 through the 50 cm line, at the 100 ohm termination
 
 .param bitrate=1e9
 .param din_edge=50p
-* din swings to vdd until the level shifter is placed, then to vddl
-.param din_high={vdd}
+.param din_high={vddl}
 * 16 bits of lead-in, 127 of pattern and one more, because the line delays the last bit past 143 UI
 .csparam rate={bitrate}
 .csparam stop={144 / bitrate}
 
 vsup vdd 0 {vdd}
+vsupl vddl 0 {vddl}
 vvbg vbg 0 {vbg}
-xdut din vbg outp outn vdd 0 lvds_tx
+xdut din vbg outp outn vdd vddl 0 lvds_tx
 xload outp outn rxp rxn test_load
+
+* KLU, because with the default sparse solver the extracted cell and the line ran 2 to 4 times
+* slower and gave the same figures
+.options klu
+* start the outputs near the levels of the first bit, a one, because from 0 V the first Newton
+* step is singular on the sense resistors
+.nodeset v(outp)=1.45 v(outn)=1.05
+* the level shifter's latch starts in the state of the first din level; each node stands on a
+* line of its own, because ngspice fails a line of two whose first node is absent. Without them
+* the extracted cell's operating point at ff_cold failed in some runs.
+.nodeset v(xdut.xshifter.latch_a)=0
+.nodeset v(xdut.xshifter.latch_b)={vdd}
+* and the switch gates with it, because from 0 V the NMOS tail node of the schematic is singular
+.nodeset v(xdut.gp_outp)=0 v(xdut.gn_outp)=0 v(xdut.gp_outn)={vdd} v(xdut.gn_outn)={vdd}
 
 .control
 set num_threads=1
