@@ -9,6 +9,12 @@ GATPOLY = (5, 0)
 PIN = 2
 LABEL = 25
 
+# stream record types
+HEADER = 0x00
+BGNLIB = 0x01
+ENDLIB = 0x04
+BGNSTR = 0x05
+
 
 def read(gds):
     """The layout of a GDS file and its one top cell."""
@@ -44,6 +50,38 @@ def labels(layout, cell, layer, datatype=LABEL):
     return found
 
 
+def save_options():
+    """GDS writer options that keep the clock out of the file."""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    return options
+
+
+def clear_dates(gds_path):
+    """Set the dates of the library and of every structure in a GDS file to zero.
+
+    Magic's gds datestamp option fixes the creation date alone and always
+    writes the modification date from the clock, so both are cleared here.
+    Zero is what KLayout writes with its time stamps off."""
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise RuntimeError(f"no GDS at {gds_path}")
+    data = bytearray(gds_path.read_bytes())
+    position = 0
+    kind = None
+    while kind != ENDLIB:
+        if position + 4 > len(data):
+            raise RuntimeError(f"cannot read {gds_path}: the stream ends before ENDLIB")
+        length = int.from_bytes(data[position:position + 2], "big")
+        kind = data[position + 2]
+        if length < 4 or position + length > len(data) or (position == 0 and kind != HEADER):
+            raise RuntimeError(f"cannot read {gds_path}: no GDS record at byte {position}")
+        if kind in (BGNLIB, BGNSTR):
+            data[position + 4:position + length] = bytes(length - 4)
+        position += length
+    gds_path.write_bytes(data)
+
+
 def add_shapes(gds_path, cells):
     """Add each cell's recorded GDS shapes to the cell of the same name in a GDS file.
 
@@ -69,5 +107,5 @@ def add_shapes(gds_path, cells):
             target.shapes(index).insert(db.DBox(rect.x0, rect.y0, rect.x1, rect.y1))
             added += 1
     if added:
-        layout.write(str(gds_path))
+        layout.write(str(gds_path), save_options())
     return added

@@ -24,7 +24,9 @@ if pcell is None:
 static = layout.cell(layout.convert_cell_to_static(pcell.cell_index()))
 layout.delete_cell(pcell.cell_index())
 static.name = name
-layout.write(out)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(out, options)
 """
 
 

@@ -151,5 +151,6 @@ def write_gds(cell, gds_path, workdir):
     run(cell.magic_tcl(str(gds_path)), workdir)
     if not gds_path.exists():
         raise RuntimeError(f"magic wrote no {gds_path}")
+    gds.clear_dates(gds_path)
     gds.add_shapes(gds_path, cell.subcells() + [cell])
     return gds_path
