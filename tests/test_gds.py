@@ -34,17 +34,25 @@ def test_shape_of_a_placed_cell(built):
     assert (box.left, box.right) == (9500, 12500)
 
 
-def test_missing_gds(tmp_path):
+def add_marks(path):
+    return gds.add_shapes(path, [marked_cell()])
+
+
+@pytest.mark.parametrize("reader", [add_marks, gds.clear_dates])
+def test_missing_gds(tmp_path, reader):
     with pytest.raises(RuntimeError, match="no GDS"):
-        gds.add_shapes(tmp_path / "none.gds", [marked_cell()])
+        reader(tmp_path / "none.gds")
 
 
-@pytest.mark.parametrize("content", [b"", b"\x00\x06\x00\x02\x00\x03 not a stream", b"plain text"])
-def test_garbled_gds(tmp_path, content):
+# the last stream stops after its BGNLIB
+@pytest.mark.parametrize("content", [b"", b"\x00\x06\x00\x02\x00\x03 not a stream", b"plain text",
+                                     b"\x00\x06\x00\x02\x00\x03\x00\x1c\x01\x02" + bytes(24)])
+@pytest.mark.parametrize("reader", [add_marks, gds.clear_dates])
+def test_garbled_gds(tmp_path, reader, content):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(content)
     with pytest.raises(RuntimeError, match="cannot read"):
-        gds.add_shapes(garbled, [marked_cell()])
+        reader(garbled)
 
 
 def test_cell_not_in_gds(built):

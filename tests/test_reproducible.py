@@ -1,0 +1,52 @@
+import struct
+from pathlib import Path
+
+import pytest
+
+from glaprim import gds, gds_cell, magic
+from glaprim.primitives.mos_row import mos_row
+from glaprim.primitives.resistor_string import resistor_string
+
+# stream record types, and the date fields that every writer of the build leaves
+BGNLIB, ENDLIB, BGNSTR = 0x01, 0x04, 0x05
+NO_DATE = (0,) * 12
+
+
+def dates(path):
+    """The twelve date fields of every BGNLIB and BGNSTR record of a GDS file."""
+    data = Path(path).read_bytes()
+    found = []
+    position = 0
+    while position + 4 <= len(data):
+        length, kind = struct.unpack(">HB", data[position:position + 3])
+        if kind in (BGNLIB, BGNSTR):
+            found.append((kind, struct.unpack(">12h", data[position + 4:position + 28])))
+        if kind == ENDLIB or length < 4:
+            break
+        position += length
+    return found
+
+
+# the row is written by magic alone, and the resistor string is then rewritten by klayout
+@pytest.mark.parametrize("make", [lambda: mos_row("sg13_lv_nmos", 1.0, 0.13, 2),
+                                  lambda: resistor_string(1.0, 2.0, 2, "rppd")],
+                         ids=["magic", "klayout"])
+def test_two_builds_alike(tmp_path, make):
+    written = []
+    for folder in (tmp_path / "a", tmp_path / "b"):
+        cell = make()
+        written.append(magic.write_gds(cell, folder / f"{cell.name}.gds", folder / "magic" / cell.name))
+    assert written[0].read_bytes() == written[1].read_bytes()
+
+    found = dates(written[0])
+    assert [kind for kind, _ in found].count(BGNLIB) == 1
+    assert [kind for kind, _ in found].count(BGNSTR) == gds.read(written[0])[0].cells()
+    assert all(fields == NO_DATE for _, fields in found)
+
+
+def test_pcell_file_undated(tmp_path, monkeypatch):
+    monkeypatch.setattr(gds_cell, "CACHE", tmp_path)
+    cell = gds_cell.pcell("npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"}, "npn13G2_nx1")
+    found = dates(cell.path)
+    assert [kind for kind, _ in found] == [BGNLIB, BGNSTR]
+    assert all(fields == NO_DATE for _, fields in found)
