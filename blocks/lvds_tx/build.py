@@ -5,7 +5,7 @@ from pathlib import Path
 from glaprim import sim
 from glaprim.build import build
 
-from blocks.lvds_tx import sizing
+from blocks.lvds_tx import sizing, start
 from blocks.lvds_tx.cmfb import lvds_cmamp
 from blocks.lvds_tx.predriver import lvds_predriver
 from blocks.lvds_tx.reference import bench_parameters as reference_parameters, lvds_ref
@@ -66,6 +66,9 @@ def main(argv=None):
         cell = generator(parameters)
         build(cell, root)
         print(f"built {cell.name}")
+    if not args.only or "lvds_tx" in args.only:
+        for path in start.write(root, sim.corners()):
+            print(f"wrote {path}")
     return 0
 
 

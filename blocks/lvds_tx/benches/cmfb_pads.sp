@@ -14,11 +14,9 @@ vvbg vbg 0 {vbg}
 vdin din 0 0
 xdut din vbg outp outn vdd vddl 0 lvds_tx
 
-* the level shifter's latch starts in the state of the first din level; each node stands on a
-* line of its own, because ngspice fails a line of two whose first node is absent. Without them
-* the extracted cell's operating point at ff_cold failed in some runs.
-.nodeset v(xdut.xshifter.latch_a)={vdd}
-.nodeset v(xdut.xshifter.latch_b)=0
+* every net starts at the schematic's operating point for the first din level, because the
+* Newton step from 0 V diverges on this cell and the stepping aids after it do not always recover
+.include $ROOT/build/sizing/lvds_tx_start_low.inc
 
 * the same current into each pin, from one control voltage that the waveform keeps
 vkick kick 0 pwl(0 0 {start} 0 {start + rise} 1)

@@ -16,11 +16,9 @@ xdut din vbg outp outn vdd vddl 0 lvds_tx
 * Gear integration, because the trapezoidal rule at a 20 ns step left VOD off by up to 8 mV and
 * dvos by 6 mV against a 2 ns run; with gear the figures agree within 0.5 mV
 .options method=gear
-* the level shifter's latch starts in the state of the first din level; each node stands on a
-* line of its own, because ngspice fails a line of two whose first node is absent. Without them
-* the extracted cell's operating point at ff_cold failed in some runs.
-.nodeset v(xdut.xshifter.latch_a)={vdd}
-.nodeset v(xdut.xshifter.latch_b)=0
+* every net starts at the schematic's operating point for the first din level, because the
+* Newton step from 0 V diverges on this cell and the stepping aids after it do not always recover
+.include $ROOT/build/sizing/lvds_tx_start_low.inc
 
 .control
 set num_threads=1

@@ -19,14 +19,9 @@ xload outp outn rxp rxn test_load
 * KLU, because with the default sparse solver the extracted cell and the line ran 2 to 4 times
 * slower and gave the same figures
 .options klu
-* start the outputs near the levels of din low, because from 0 V the first Newton step is
-* singular on the sense resistors
-.nodeset v(outp)=1.05 v(outn)=1.45
-* the level shifter's latch starts in the state of the first din level; each node stands on a
-* line of its own, because ngspice fails a line of two whose first node is absent. Without them
-* the extracted cell's operating point at ff_cold failed in some runs.
-.nodeset v(xdut.xshifter.latch_a)={vdd}
-.nodeset v(xdut.xshifter.latch_b)=0
+* every net starts at the schematic's operating point for the first din level, because the
+* Newton step from 0 V diverges on this cell and the stepping aids after it do not always recover
+.include $ROOT/build/sizing/lvds_tx_start_low.inc
 
 .control
 set num_threads=1

@@ -20,16 +20,9 @@ xload outp outn rxp rxn test_load
 * KLU, because with the default sparse solver the extracted cell and the line ran 2 to 4 times
 * slower and gave the same figures
 .options klu
-* start the outputs near the levels of the first bit, a one, because from 0 V the first Newton
-* step is singular on the sense resistors
-.nodeset v(outp)=1.45 v(outn)=1.05
-* the level shifter's latch starts in the state of the first din level; each node stands on a
-* line of its own, because ngspice fails a line of two whose first node is absent. Without them
-* the extracted cell's operating point at ff_cold failed in some runs.
-.nodeset v(xdut.xshifter.latch_a)=0
-.nodeset v(xdut.xshifter.latch_b)={vdd}
-* and the switch gates with it, because from 0 V the NMOS tail node of the schematic is singular
-.nodeset v(xdut.gp_outp)=0 v(xdut.gn_outp)=0 v(xdut.gp_outn)={vdd} v(xdut.gn_outn)={vdd}
+* every net starts at the schematic's operating point for the first din level, because the
+* Newton step from 0 V diverges on this cell and the stepping aids after it do not always recover
+.include $ROOT/build/sizing/lvds_tx_start_high.inc
 
 .control
 set num_threads=1
