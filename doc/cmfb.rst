@@ -162,7 +162,7 @@ Results
 
 The table is from ``signoff sim signoff/lvds_tx.toml cmfb cmfb_pads -j 3 --out build/signoff/cmfb_sim`` at commit 1b1597f, on the netlist extracted with wire resistance and capacitance. ``signoff run signoff/lvds_tx.toml --only spec -j 3`` at commit 48f85e8, which changed only comments in the decks, gave the same overshoot and settling figures at every corner, with peaks within 0.003 mV of these. Its spec group ended OPEN with 24 of 31 items passed, the seven others being rows listed in ``signoff/pending``, and took 3,123 s on 3 cores of the loaded machine. Both rows hold the overshoot to at most 25 %, a limit set before the first run, and both were met at every corner before the level shifter was placed.
 
-With the level shifter of one output placed, ``signoff run signoff/lvds_tx.toml`` on the design of commit eb342a8 gives the overshoot with bare pads at every corner (0.004 to 0.171 %) and with the line at tt, ss_hot and fs. At ff_cold and sf with the line the operating point of the extracted cell fails after gmin, source and transient stepping, with NaN on ``ref_cmfb``, so ``cmfb_overshoot`` has no value there and is listed in ``signoff/pending``. Set values on the references, the tails, the switch gates and the outputs let ff_cold converge in one ``signoff sim`` trial but not sf, and in a whole run they made the ``dc`` bench and the bare-pad bench fail at ff_cold, so the bench keeps only the level shifter's latch set. A node shunt of 1e12 Ω, tried with the first shifter, made tt fail as well.
+With the level shifter of one output placed, both benches start every net at the schematic's operating point with ``din`` low (``doc/operating_point.rst``). The clean-clone CI run at commit 4467a88 found every operating point and met both rows at all five corners, with 0.002 to 0.062 % through the line and 0.004 to 0.171 % with bare pads. With the old start (the latch alone set) the operating point through the line failed at ff_cold and sf on the design of commit eb342a8. On one extraction the old and new start gave the same peak and overshoot at tt within 0.001 mV.
 
 .. list-table::
    :header-rows: 1

@@ -106,3 +106,23 @@ The rule adopted applies to the part that is not built yet.
      - medium
      - ``overshoot_pct`` is the first swing past settled VOS on the opposite side divided by the initial peak, both measured from settled VOS, against the same limit.
      - ``glaprim/checks/overshoot.py`` measures it so, as the post script of the ``cmfb`` and ``cmfb_pads`` benches, and ``tests/test_overshoot.py`` holds it to the hand overshoot of second-order responses, to waveforms at 24 % and 26 %, and to ngspice ``meas`` on a simulated RLC tank. The rows ``cmfb_overshoot`` and ``cmfb_overshoot_pads`` are met at all five corners (``doc/cmfb.rst``).
+
+Integration findings
+--------------------
+
+These faults were found by running the built transmitter, not by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - coverage
+   * - IF1
+     - With the level shifter placed in ``lvds_tx``, the operating point of the extracted cell was not found in 17 of the 205 ``dc`` decks of one extraction (ff_cold, fs and sf), and the failing corners changed from one extraction to the next. Newton's method from 0 V ends in NaN on this cell at every corner, schematic included, so every deck depended on gmin stepping, source stepping and the transient operating point, whose success turned on the matrix order. Two extractions of one GDS file give netlists in different orders.
+     - high
+     - Every bench of ``lvds_tx`` starts each net at the schematic's operating point for its first ``din`` level, written by ``blocks/lvds_tx/start.py`` at build time. A power-up start from 0 V supplies was judged on the same decks and still failed in 8 of 168. The level shifter has no second operating point, so it was not redesigned. The build writes GDS files without dates, so two builds of one commit are byte for byte equal.
+     - ``doc/operating_point.rst`` gives the study. ``tests/test_start.py`` holds Newton's method from 0 V failing on ``tests/cases/newton_from_zero.sp`` at ff_cold and converging from the start file to the stepped operating point within 0.1 mV, and ``tests/test_reproducible.py`` compares two builds byte for byte. The whole sign-off runs of two separate builds found every operating point, which the closing note of the change counts. A power-up transient of the extracted cell still stops in about half of the decks, so the ``startup`` bench must mend it (row:startup in ``signoff/pending``).

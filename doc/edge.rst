@@ -10,7 +10,7 @@ Testbench
 
 ``din`` is an ideal source with 50 ps edges that swings from 0 V to the parameter ``din_high``. The transient starts from the operating point with ``din`` low. Five pulses of 5 ns from 0.5 ns give two lead-in bits (1, 0) and the eight measured bits 1, 0, 1, 0, 1, 0, 1, 0, after which ``din`` stays low. The lead-in bits put the line and its reflections into the same state before the first measured edge as before every later one. The run stops at 56 ns with a maximum step of 10 ps, because the last bit reaches the termination 4.0 to 4.6 ns after ``din``, the level shifter included, and its level is read up to 4.5 ns after its edge. Before the shifter was placed the delay was 3.4 ns and the run stopped at 54 ns. The deck writes ``time``, ``v(din)``, ``v(rxp)`` and ``v(rxn)`` to ``edge.txt`` in the run folder.
 
-``din_high`` is the corner's ``vddl``, so ``din`` enters through the level shifter. The deck solves with KLU and starts the operating point near its levels with ``din`` low (``.nodeset`` on the outputs and on the level shifter's latch), because from 0 V the first Newton step of the schematic is singular on the sense resistors, and with the outputs alone set the extracted cell's operating point failed at ff_cold.
+``din_high`` is the corner's ``vddl``, so ``din`` enters through the level shifter. The deck solves with KLU and starts every net at the schematic's operating point with ``din`` low (``build/sizing/lvds_tx_start_low.inc``, ``doc/operating_point.rst``), because Newton's method from 0 V does not find the cell's operating point. On one extraction the old start (the outputs and the latch set) and the new one gave the same rise, fall and distortion at tt within 0.002 ps.
 
 On the schematic at tt the 10 ps step reads the rise 0.2 ps, the fall 0.7 ps and the distortion 0.5 ps slower than a 2 ps step (62.39 against 62.15 ps, 45.24 against 44.55 ps, 9.06 against 8.59 ps). A 20 ps step reads them 1.7, 3.1 and 1.9 ps slower, and a 50 ps step 9.6, 16.1 and 4.4 ps slower. These runs used ``glaprim.sim`` on the schematic of commit fd09f7f with the deck's ``tran`` line changed, from a script that is not kept.
 

@@ -195,7 +195,7 @@ The figures at 1.6 Gbit/s come from the same sign-off run, which runs the stretc
 
 At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (ss_hot). The supply current rises with the toggle rate, by 0.3 mA at ff_cold.
 
-With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``signoff sim`` of the ``eye`` bench at each corner on the design of commit eb342a8 gives the figures below on the extracted ``lvds_tx``, with the bench's start values as committed after it. A whole ``signoff run`` of the same design, with only the latch set at the start, gave the same figures within 2.4 mV and 0.002 UI at both rates and within 0.001 mA. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot (0.711 UI against 0.7), where the shifter's latch has not finished its slow release when the next edge of a 1 ns bit comes, so the delay through the shifter depends on the bits before (``doc/shifter.rst``). ``idd`` is highest at ff_cold, 0.12 mA under the limit. At 1.6 Gbit/s the height row misses at ss_hot, where five bits are lost, and it is listed in ``signoff/pending``. The first shifter, with two outputs, gave a width of 0.617 UI at ss_hot and lost bits at ss_hot and fs at 1.6 Gbit/s (``signoff sim`` at commit fbacb29).
+With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``signoff sim`` of the ``eye`` bench at each corner on the design of commit eb342a8 gives the figures below on the extracted ``lvds_tx``, with the bench's start values as committed after it. A whole ``signoff run`` of the same design, with only the latch set at the start, gave the same figures within 2.4 mV and 0.002 UI at both rates and within 0.001 mA. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot (0.711 UI against 0.7), where the shifter's latch has not finished its slow release when the next edge of a 1 ns bit comes, so the delay through the shifter depends on the bits before (``doc/shifter.rst``). ``idd`` is highest at ff_cold, 0.12 mA under the limit. At 1.6 Gbit/s the height row misses at ss_hot, where five bits are lost, and it is listed in ``signoff/pending``. The first shifter, with two outputs, gave a width of 0.617 UI at ss_hot and lost bits at ss_hot and fs at 1.6 Gbit/s (``signoff sim`` at commit fbacb29). The bench now starts every net at the schematic's operating point with ``din`` high (``doc/operating_point.rst``). The clean-clone CI run at commit 4467a88 gave the 1 Gbit/s figures of the table within 1.5 mV and 0.003 UI, and on one extraction the old and the new start gave the same eye at tt to 0.01 mV.
 
 .. list-table::
    :header-rows: 1

@@ -45,9 +45,9 @@ The subcircuit's pins are, in order, ``din vbg outp outn vdd vddl vss``.
 DC levels
 ---------
 
-The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω, feeds ``vddl`` from the corner's parameter and drives ``din`` from 0 V to ``vddl`` at 0.1 µs and back at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. It sets the level shifter's latch to its state with ``din`` low (``.nodeset``), because without it the extracted cell's operating point failed at ff_cold. Set values on the references, the tails, the switch gates and the outputs as well left 21 of the 200 mismatch runs failing, the nominal ff_cold run among them, and a shunt of 1e12 Ω from every node to ground, which an earlier version of the bench used with the first shifter, left 12 failing, so neither is used. One extracted run at tt took 16 s on one thread with a stop time of 5.5 µs, before the stop was cut to 4.3 µs.
+The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω, feeds ``vddl`` from the corner's parameter and drives ``din`` from 0 V to ``vddl`` at 0.1 µs and back at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. Every net starts at the schematic's operating point with ``din`` low (``build/sizing/lvds_tx_start_low.inc``), because Newton's method from 0 V does not find this cell's operating point and ngspice's stepping aids failed in 17 of the 205 decks of one extraction (``doc/operating_point.rst``). The 205 runs of ``signoff sim signoff/lvds_tx.toml dc -j 8`` took 162 min of CPU with the old start, most of it in the failing decks, and 55 min with the new one.
 
-The figures below come from ``signoff run signoff/lvds_tx.toml`` on the design of commit eb342a8, on the extracted netlist with R and C, with ``din`` through the level shifter. At 27 of the 200 mismatch samples the operating point failed, most of them at ff_cold, so ΔVOD and ΔVOS have no figure from sign-off and are listed in ``signoff/pending``. With the first shifter 188 of the 200 ran and gave ΔVOD within −0.13 to +0.17 mV and ΔVOS within −3.39 to +1.82 mV, mean and three sigma at the worst corner (commit 7f55365).
+The figures below come from the ``signoff run signoff/lvds_tx.toml`` of the clean-clone CI run at commit 4467a88, on the extracted netlist with R and C, with ``din`` through the level shifter. All 205 operating points were found, and ΔVOD lies within −0.12 to +0.13 mV and ΔVOS within −2.60 to +1.51 mV, mean and three sigma at the worst corner. The design of commit eb342a8 gave the same corner figures with its old start, where 27 of the 200 mismatch runs had no operating point.
 
 .. list-table::
    :header-rows: 1
@@ -84,9 +84,9 @@ Faults
      - caught by
    * - tail source at half width
      - ``tests/faults/tail_source_half_width.patch`` halves the source mirror's output units in the sizing and keeps its reference
-     - ``spec:vod`` before the level shifter was placed; now the faulty cell's operating point fails at ff_cold and one more corner, so the row has runs without a value and the fault is listed in ``signoff/pending``
+     - ``spec:vod``
    * - one sense resistor open
      - ``tests/faults/cmfb_resistor_open.patch`` leaves out the wire from the ``outp`` resistor end to ``outp`` in the generator
-     - ``lvs``; ``spec:vos`` before the level shifter was placed, now listed in ``signoff/pending`` because the faulty netlist has no node for the latch value that the ``dc`` bench sets, and ngspice stops on that line
+     - ``lvs`` and ``spec:vos`` (two entries)
 
 Each fault build remakes ``lvds_tx`` alone with ``python3 -m blocks.lvds_tx.build --only lvds_tx``.

@@ -189,6 +189,13 @@ A lone 1 ns bit flips ``out`` both ways within 1000 ps at every corner and cross
 
 The first shifter with two outputs (commit b5e14e3) met all three rows alone, with its distortion, the mean of both outputs, within ±14 ps at the corners. It failed in ``lvds_tx``, because its outputs did not switch together (``doc/edge.rst``).
 
+Operating point
+---------------
+
+Every node of the shifter is set by ``din`` at DC. With ``din`` low the pull-down ``pull_b`` holds ``latch_b`` low and ``latch_a`` is pulled to ``vdd``, and the output stage is combinational from the two latch nodes, so ``out`` follows. The only node held by leakage is the stack node of the pull-down that is off (``stack_a`` with ``din`` low, at about 1.2 V). Started from the operating point of the opposite ``din`` level, the extracted ``lvds_tx`` converged in 15 of 20 decks, every one to the state that ``din`` sets, and did not converge in the other 5 (``doc/operating_point.rst``). The benches of ``lvds_tx`` start from the schematic's operating point for that reason, not from a set latch.
+
+While ``vdd`` rises through 0.7 to 1.4 V and ``vddl`` is still below the thin-oxide threshold, the latch is undecided and the gates of the output stage sit near their thresholds. A power-up transient of the extracted ``lvds_tx`` stops there in about half of the decks, and in none of 30 with the output stage taken out and the pre-driver input held at 0 V. No sign-off bench powers up yet, and the ``startup`` bench must mend this first.
+
 Verification
 ------------
 
