@@ -3,7 +3,7 @@ Operating point
 
 Every bench of the extracted ``lvds_tx`` starts its operating point from the operating point of the schematic. ``blocks/lvds_tx/start.py`` runs the rendered schematic ``build/spice/lvds_tx.spice`` with the ``start`` deck (``blocks/lvds_tx/benches/start.sp``: the ``dc`` bench's sources and 100 Ω load, ``din`` held at one level) and writes the node voltages as ``.nodeset`` lines into ``build/sizing/lvds_tx_start_low.inc`` and ``build/sizing/lvds_tx_start_high.inc``. The build runs it after ``lvds_tx``, so a fault build that patches the sizing gets a start of its own.
 
-Each file holds one set for each ``vdd`` of the corners, taken at the first corner of that ``vdd`` (ss_hot for 3.0 V, tt for 3.3 V, ff_cold for 3.6 V), and an ``.if`` on the bench's ``vdd`` picks the set. A set names ``outp``, ``outn`` and every net of ``lvds_tx`` and of its five blocks, each under its schematic name (``xdut.xshifter.latch_a``) and its flat name (``xdut.xshifter_latch_a``). ngspice warns and ignores a name the netlist lacks, so one file serves the schematic, the extracted netlist and a faulty copy. The nets inside the primitives, such as the taps of the resistor strings, have no name in the extracted netlist and start from 0 V. Of each net the extracted netlist splits into pieces, only the piece that keeps the net's name is set.
+Each file holds one set for each ``vdd`` of the corners, taken at the first corner of that ``vdd`` (ss_hot for 3.0 V, tt for 3.3 V, ff_cold for 3.6 V), and an ``.if`` on the bench's ``vdd`` picks the set. A set names ``outp``, ``outn`` and every net of ``lvds_tx`` and of its five blocks, each under its schematic name (``xdut.xshifter.latch_a``) and its flat name (``xdut.xshifter_latch_a``). ngspice warns and ignores a name the netlist lacks, so one file serves the schematic, the extracted netlist and a faulty copy. The nets inside the primitives and the taps of the resistor strings have no name in the extracted netlist and start from 0 V. The taps get no nodeset on the schematic either, because KLU stopped the ``edge`` bench at a nodeset on one of them (``xcmamp.res1``). Of each net the extracted netlist splits into pieces, only the piece that keeps the net's name is set.
 
 .. list-table::
    :header-rows: 1

@@ -21,8 +21,9 @@ def solve(corner, level, schematic, folder, root="."):
 def string_taps(netlist):
     """Schematic names of the nets of lvds_tx's blocks that only resistor strings touch.
 
-    KLU refuses a nodeset on such a tap of the schematic (the needed element does not
-    exist in the matrix), and the extracted netlist gives the taps no name."""
+    The extracted netlist gives the taps no name, and on the schematic KLU stopped the edge
+    bench at a nodeset on one of them (xcmamp.res1), since the element it needs is not in the
+    matrix, so the taps get none."""
     instances = {}
     current = None
     for line in netlist.splitlines():
