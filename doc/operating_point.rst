@@ -66,7 +66,7 @@ The same ``dc`` bench with the start files found all 205 operating points by the
 Extraction
 ----------
 
-Two extractions of one GDS file by ``signoff extract`` give different netlists. Three extractions of the ``lvds_tx`` of commit 16f3357 gave three files with different checksums and 6261, 6261 and 6258 wiring resistors. Two of commit 257b1e8 differed in 20,564 lines, with 8181 and 8187 resistors and 2067 and 2079 capacitors, and the pieces of ``vdd`` and ``vss`` carried other numbers. The netlists also differ in value, so figures of one design move a little between runs. The clean-clone CI runs of commits 4467a88 and a2f7ffb, which differ only in documents, built byte-identical GDS files of ``lvds_tx`` and gave an eye of 664.68 and 667.38 mV at tt, a rise of 86.30 and 85.12 ps at ff_cold and a ``dcd`` of 22.21 and 21.41 ps at ss_hot. Both runs found all 709 operating points of ``signoff/lvds_tx.toml`` (205 ``dc``, 10 ``eye``, 5 each of ``edge``, ``cmfb`` and ``cmfb_pads``, and the benches of the blocks), those of ``lvds_tx`` all by the direct iteration. The extraction is part of ``signoff``, so neither its order nor its values can be fixed here. The build is byte-reproducible (the GDS writers leave all dates at zero, ``tests/test_reproducible.py``), so two builds of one commit now feed the extraction the same file.
+Two extractions of one GDS file by ``signoff extract`` give different netlists. Three extractions of the ``lvds_tx`` of commit 16f3357 gave three files with different checksums and 6261, 6261 and 6258 wiring resistors. Two of commit 257b1e8 differed in 20,564 lines, with 8181 and 8187 resistors and 2067 and 2079 capacitors, and the pieces of ``vdd`` and ``vss`` carried other numbers. The netlists also differ in value, so figures of one design move a little between runs. The clean-clone CI runs of commits 4467a88 and a2f7ffb, which differ only in documents, built byte-identical GDS files of ``lvds_tx`` and gave an eye of 664.68 and 667.38 mV at tt, a rise of 86.30 and 85.12 ps at ff_cold and a ``dcd`` of 22.21 and 21.41 ps at ss_hot. Both runs found all 509 operating points of ``signoff/lvds_tx.toml`` (205 ``dc``, 10 ``eye``, 5 each of ``edge``, ``cmfb`` and ``cmfb_pads``, and the benches of the blocks), those of ``lvds_tx`` all by the direct iteration. The extraction is part of ``signoff``, so neither its order nor its values can be fixed here. The build is byte-reproducible (the GDS writers leave all dates at zero, ``tests/test_reproducible.py``), so two builds of one commit now feed the extraction the same file.
 
 Power-up
 --------
