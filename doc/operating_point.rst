@@ -23,9 +23,9 @@ The schematic itself is solved by gmin stepping from 0 V (``.options noopiter``)
 Why the start is needed
 -----------------------
 
-Newton's method from 0 V does not find the transmitter's operating point. On the rendered schematic alone, with gmin stepping, source stepping and the transient operating point switched off, the direct iteration ends in NaN at all five corners (``tests/cases/newton_from_zero.sp``). On ``lvds_ref`` alone it runs the reference loop's nodes off to hundreds of volts (``ndiode`` at −512 V, ``n1`` at +51 V after 100 iterations at ff_cold). The same holds for the extracted cell with and without the level shifter. Every operating point therefore came from ngspice's aids, which run in turn after the failed direct iteration: dynamic gmin stepping, true gmin stepping, source stepping, and the transient operating point from 0 V at full supplies.
+Newton's method from 0 V does not find the transmitter's operating point. On the rendered schematic alone, with gmin stepping, source stepping and the transient operating point switched off, the direct iteration ends in NaN at all five corners (``tests/cases/newton_from_zero.sp``). On ``lvds_ref`` alone it runs the reference loop's nodes off to hundreds of volts (``ndiode`` at −512 V, ``n1`` at +51 V after 100 iterations at ff_cold). The same held at ff_cold for the extracted cell with and without the level shifter. Every operating point therefore came from ngspice's aids, which run in turn after the failed direct iteration: dynamic gmin stepping, true gmin stepping, source stepping, and the transient operating point from 0 V at full supplies.
 
-With the level shifter placed, those aids failed in 17 of the 205 ``dc`` decks of one extraction (7 at ff_cold, 8 at fs, 2 at sf), and in none without it. Which decks failed followed no single node. On the extracted netlist of one failing deck (ff_cold, sample 4), shorting the wiring of the latch nets alone made the aids succeed, shorting the wiring of every net of the shifter made them fail again, and skipping the direct iteration made them succeed. The same skip made 12 of the first 55 decks fail, 10 of which had converged before. The outcome depends on the order and the values of the matrix, and both change from one extraction of a GDS file to the next (see below). That is why the corners that failed changed between runs of one design.
+With the level shifter placed, those aids failed in 17 of the 205 ``dc`` decks of one extraction (7 at ff_cold, 8 at fs, 2 at sf). The sign-off runs of commit 16f3357, without the shifter, found all 205. Which decks failed followed no single node. On the extracted netlist of one failing deck (ff_cold, sample 4), shorting the wiring of the latch nets alone made the aids succeed, shorting the wiring of every net of the shifter made them fail again, and skipping the direct iteration made them succeed. The same skip made 12 of the first 55 decks fail, 10 of which had converged before. The outcome depends on the order and the values of the matrix, and both change from one extraction of a GDS file to the next (see below). That is why the corners that failed changed between runs of one design.
 
 The level shifter has no second operating point. From the start of the opposite ``din`` level, 15 of 20 extracted decks converged, every one to the outputs and latch state that ``din`` sets, and 5 did not converge.
 
