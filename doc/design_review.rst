@@ -126,3 +126,8 @@ These faults were found by running the built transmitter, not by reading the pla
      - high
      - Every bench of ``lvds_tx`` starts each net at the schematic's operating point for its first ``din`` level, written by ``blocks/lvds_tx/start.py`` at build time. A power-up start from 0 V supplies was judged on the same decks and still failed in 8 of 168. The level shifter has no second operating point, so it was not redesigned. The build writes GDS files without dates, so two builds of one commit are byte for byte equal.
      - ``doc/operating_point.rst`` gives the study. ``tests/test_start.py`` holds Newton's method from 0 V failing on ``tests/cases/newton_from_zero.sp`` at ff_cold and converging from the start file to the stepped operating point within 0.1 mV, and ``tests/test_reproducible.py`` compares two builds byte for byte. The whole sign-off runs of two separate builds found every operating point, which the closing note of the change counts. A power-up transient of the extracted cell still stops in about half of the decks, so the ``startup`` bench must mend it (row:startup in ``signoff/pending``).
+   * - IF2
+     - The CI run of commit 076c881 failed in the fault ``cmfb_resistor_open_vos``. A layout fault fails LVS, so its extracted netlist keeps only the top cell's labels as net names, and the start files set only ``outp`` and ``outn`` there. The ``dc`` deck at ff_cold fell back on ngspice's aids, which failed, so ``vos`` had no value and the fault was not caught. The same commit passed on this machine with another extraction.
+     - high
+     - The top cell of ``lvds_tx`` labels every net that the start files set, the blocks' inner nets under their flat names, and none of the labels is a port.
+     - ``doc/operating_point.rst`` (Layout faults). ``tests/test_transmitter.py`` checks that every net of both start files is labelled in the built top cell on metal of the label's layer. The faults run of ``signoff/lvds_tx.toml`` found all 17 ``dc`` operating points of its faults by the direct iteration.

@@ -3,7 +3,7 @@ Operating point
 
 Every bench of the extracted ``lvds_tx`` starts its operating point from the operating point of the schematic. ``blocks/lvds_tx/start.py`` runs the rendered schematic ``build/spice/lvds_tx.spice`` with the ``start`` deck (``blocks/lvds_tx/benches/start.sp``: the ``dc`` bench's sources and 100 Ω load, ``din`` held at one level) and writes the node voltages as ``.nodeset`` lines into ``build/sizing/lvds_tx_start_low.inc`` and ``build/sizing/lvds_tx_start_high.inc``. The build runs it after ``lvds_tx``, so a fault build that patches the sizing gets a start of its own.
 
-Each file holds one set for each ``vdd`` of the corners, taken at the first corner of that ``vdd`` (ss_hot for 3.0 V, tt for 3.3 V, ff_cold for 3.6 V), and an ``.if`` on the bench's ``vdd`` picks the set. A set names ``outp``, ``outn`` and every net of ``lvds_tx`` and of its five blocks, each under its schematic name (``xdut.xshifter.latch_a``) and its flat name (``xdut.xshifter_latch_a``). ngspice warns and ignores a name the netlist lacks, so one file serves the schematic, the extracted netlist and a faulty copy. The nets inside the primitives and the taps of the resistor strings have no name in the extracted netlist and start from 0 V. The taps get no nodeset on the schematic either, because KLU stopped the ``edge`` bench at a nodeset on one of them (``xcmamp.res1``). Of each net the extracted netlist splits into pieces, only the piece that keeps the net's name is set.
+Each file holds one set for each ``vdd`` of the corners, taken at the first corner of that ``vdd`` (ss_hot for 3.0 V, tt for 3.3 V, ff_cold for 3.6 V), and an ``.if`` on the bench's ``vdd`` picks the set. A set names ``outp``, ``outn`` and every net of ``lvds_tx`` and of its five blocks, each under its schematic name (``xdut.xshifter.latch_a``) and its flat name (``xdut.xshifter_latch_a``). ngspice warns and ignores a name the netlist lacks, so one file serves the schematic, the extracted netlist and a copy with a layout fault (see Layout faults below). The nets inside the primitives and the taps of the resistor strings have no name in the extracted netlist and start from 0 V. The taps get no nodeset on the schematic either, because KLU stopped the ``edge`` bench at a nodeset on one of them (``xcmamp.res1``). Of each net the extracted netlist splits into pieces, only the piece that keeps the net's name is set.
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +68,15 @@ Extraction
 
 Two extractions of one GDS file by ``signoff extract`` give different netlists. Three extractions of the ``lvds_tx`` of commit 16f3357 gave three files with different checksums and 6261, 6261 and 6258 wiring resistors. Two of commit 257b1e8 differed in 20,564 lines, with 8181 and 8187 resistors and 2067 and 2079 capacitors, and the pieces of ``vdd`` and ``vss`` carried other numbers. The netlists also differ in value, so figures of one design move a little between runs. The clean-clone CI runs of commits 4467a88 and a2f7ffb, which differ only in documents, built byte-identical GDS files of ``lvds_tx`` and gave an eye of 664.68 and 667.38 mV at tt, a rise of 86.30 and 85.12 ps at ff_cold and a ``dcd`` of 22.21 and 21.41 ps at ss_hot. Both runs found all 509 operating points of ``signoff/lvds_tx.toml`` (205 ``dc``, 10 ``eye``, 5 each of ``edge``, ``cmfb`` and ``cmfb_pads``, and the benches of the blocks), those of ``lvds_tx`` all by the direct iteration. The extraction is part of ``signoff``, so neither its order nor its values can be fixed here. The build is byte-reproducible (the GDS writers leave all dates at zero, ``tests/test_reproducible.py``), so two builds of one commit now feed the extraction the same file.
 
+Layout faults
+-------------
+
+A layout fault fails LVS, so ``signoff`` cannot give its extracted netlist the schematic's names, and the nets keep Magic's names instead (``net_6_9_167_33__a_1380_33466``). Only the nets labelled in the top cell keep theirs. Until commit 076c881 the top cell labelled its seven pins alone, so the start files set only ``outp`` and ``outn`` in a faulty copy, and its operating point came from ngspice's aids again. The CI run of 076c881 failed on this. In the fault ``cmfb_resistor_open_vos``, the ``dc`` deck at ff_cold stopped after gmin stepping, source stepping and the transient operating point, so ``vos`` had no value there and the fault counted as not caught. The CI run of the same commit on this machine caught it, with all five decks found by dynamic gmin stepping.
+
+The top cell now labels every net that the start files set. The nets of ``lvds_tx`` itself are labelled on a port of a block on them, and each block records a place on each of its inner nets (``Cell.add_probe``) that the top cell labels under the flat name (``xcmamp_ctrl``). The labels are no ports (``Cell.add_label``), and LVS and the netlist's pins are as before. With them, the ``--only faults`` run of ``signoff/lvds_tx.toml`` found all 17 operating points of the ``dc`` decks of its faults by the direct iteration, and ``cmfb_resistor_open_vos`` moved VOS to between 1.397 V (ss_hot) and 1.461 V (ff_cold), above the specification's 1.375 V at every corner.
+
+As a measure of what the names are worth, the 205 ``dc`` decks of the good extraction of CI run C were started from the nets of ``lvds_tx`` itself alone, without the blocks' inner nets. The 18 that finished in the first 11 minutes, eight at a time, all needed dynamic gmin stepping, and the run was stopped there. With the full start, a whole ``dc`` deck, transient included, takes about 16 s of one core.
+
 Power-up
 --------
 
@@ -118,4 +127,4 @@ The shifter's output stage, whose gates all sit near their thresholds while the 
 Verification
 ------------
 
-``tests/test_start.py`` runs ``tests/cases/newton_from_zero.sp`` on the rendered schematic at ff_cold. Newton's method alone must stop with NaN from 0 V, and from ``lvds_tx_start_low.inc`` it must converge without gmin stepping to the outputs of the start file within 0.1 mV. Further cases check the flat and schematic names, that pins and nets inside primitives are left out, a start whose outputs disagree with ``din`` at either level, a solution with no net inside the cell or without ``outn``, and the ``.if`` thresholds with the sets given in either order.
+``tests/test_start.py`` runs ``tests/cases/newton_from_zero.sp`` on the rendered schematic at ff_cold. Newton's method alone must stop with NaN from 0 V, and from ``lvds_tx_start_low.inc`` it must converge without gmin stepping to the outputs of the start file within 0.1 mV. ``tests/test_transmitter.py`` checks that every net of both start files is labelled in the top cell of the built ``lvds_tx`` and that each label lies on metal of its layer, and on a small cell that a probe is labelled under its flat name, moved with its instance, after the ports and with no ``port make``. Further cases check the flat and schematic names, that pins and nets inside primitives are left out, a start whose outputs disagree with ``din`` at either level, a solution with no net inside the cell or without ``outn``, and the ``.if`` thresholds with the sets given in either order.

@@ -117,6 +117,8 @@ class Cell:
     lines: list = field(default_factory=list)
     port_order: list = field(default_factory=list)
     gds_shapes: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
 
     # drawing
     def paint(self, layer, rect):
@@ -148,6 +150,27 @@ class Cell:
         port = Port(name, layer, rect)
         self.ports.append(port)
         return port
+
+    def add_probe(self, name, layer, rect):
+        """A place on an inner net that a level above may label, left unlabelled here."""
+        probe = Port(name, layer, rect)
+        self.probes.append(probe)
+        return probe
+
+    def add_label(self, name, layer, rect):
+        """A net name on metal that is not a port."""
+        label = Port(name, layer, rect)
+        self.labels.append(label)
+        return label
+
+    def label_probes(self):
+        """Label every placed cell's probes here, under the flat name x{instance}_{net}.
+
+        A layout fault's extraction keeps only the top cell's labels, so these give the
+        inner nets the names that the benches' nodesets use."""
+        for instance in self.instances:
+            for probe in instance.cell.probes:
+                self.add_label(f"x{instance.name}_{probe.name}", probe.layer, probe.rect.moved(instance.dx, instance.dy))
 
     def port(self, name):
         for port in self.ports:
@@ -208,6 +231,9 @@ class Cell:
             port = self.port(port_name)
             lines.append(f"{port.rect.tcl()}\nlabel {port.name} c {port.layer}\n"
                          f"port make {index}")
+        # after the ports, so that no port make finds one of these under its box
+        for label in self.labels:
+            lines.append(f"{label.rect.tcl()}\nlabel {label.name} c {label.layer}")
         return "\n".join(lines)
 
     def magic_tcl(self, gds_path):

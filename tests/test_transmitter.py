@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 import layout
+from glaprim import gds
 from glaprim.cell import Cell, Rect
 from glaprim.wiring import Router
 
@@ -33,6 +34,38 @@ def test_ports_on_the_edges(transmitter):
     assert cell.port("vbg").rect.y1 == box.y1
     for name in ("outp", "outn", "vdd", "vss"):
         assert min(cell.port(name).rect.width, cell.port(name).rect.height) >= 2.0 - 1e-9, name
+
+
+def test_start_nets_labelled_in_the_top_cell(transmitter):
+    # a layout fault's extraction keeps only the top cell's labels, and the nodesets need the names
+    _, cell, folder = transmitter
+    top_layout, top = gds.read(folder / "build/gds/lvds_tx.gds")
+    found = set()
+    for number in gds.METALS.values():
+        found.update(text for text, _, _ in gds.labels(top_layout, top, number))
+    for level in ("low", "high"):
+        text = (folder / f"build/sizing/lvds_tx_start_{level}.inc").read_text()
+        flat = {name for name in re.findall(r"^\.nodeset v\(xdut\.([^.)]+)\)=", text, re.M)}
+        assert flat and not flat - found, sorted(flat - found)
+    for label in cell.labels:
+        assert layout.port_on_metal(top_layout, top, label), f"label {label.name} is not on {label.layer}"
+
+
+def test_probes_labelled_under_flat_names():
+    inner = Cell("inner", "")
+    inner.paint("metal2", Rect(0, 0, 4, 0.4))
+    inner.add_probe("ctrl", "metal2", Rect(0, 0, 4, 0.4))
+    outer = Cell("outer", "")
+    outer.place(inner, "amp", 10, 20)
+    outer.add_port("a", "metal2", Rect(10, 20, 11, 20.4))
+    outer.label_probes()
+    assert [(label.name, label.rect) for label in outer.labels] == [("xamp_ctrl", Rect(10, 20, 14, 20.4))]
+    assert "label" not in inner.body_tcl()
+    # a label is no port, and comes after every port make
+    body = outer.body_tcl()
+    assert body.count("port make") == 1
+    assert body.index("label xamp_ctrl c metal2") > body.index("port make 1")
+    assert body.rstrip().endswith("label xamp_ctrl c metal2")
 
 
 def test_netlist_joins_the_five_cells(transmitter):

@@ -187,5 +187,11 @@ def lvds_cmamp(parameters):
     label(cell, "ref_control", "metal2", m.port("O1").rect)
     label(cell, "outp", "metal1", s.port("T0").rect)
     label(cell, "outn", "metal1", s.port(f"T{2 * sense_values['segments']}").rect)
+
+    # inner nets for the level above to label
+    inner = {"cm": s.port(f"T{sense_values['segments']}"), "tail": b.port("O1"), "diode": lo.port("R"),
+             "ctrl": lo.port("O1"), "drive": m.port("R"), "degeneration": r.port("T0"), "plate": r.port(f"T{segments}")}
+    for net, port in inner.items():
+        cell.add_probe(net, port.layer, port.rect)
     cell.port_order = PORTS
     return cell

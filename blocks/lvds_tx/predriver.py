@@ -155,6 +155,8 @@ def lvds_predriver(parameters):
             via_row(cell, x, x, y, "metal2", "metal3")
         if net == "din":
             cell.add_port("din", "metal2", track)
+        else:
+            cell.add_probe(net, "metal2", track)
 
     for name in ("gp_outp", "gp_outn", "gn_outp", "gn_outn"):
         cell.add_port(name, "metal3", outputs[name])

@@ -247,5 +247,7 @@ def lvds_ref(parameters):
         track = cell.paint("metal4", Rect(x0 - 0.5, tracks[net] - TRACK / 2, x1 + 0.5, tracks[net] + TRACK / 2))
         if net in PORTS:
             cell.add_port(net, "metal4", track)
+        else:
+            cell.add_probe(net, "metal4", track)
     cell.port_order = PORTS
     return cell

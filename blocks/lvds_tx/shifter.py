@@ -188,5 +188,7 @@ def lvds_shifter(parameters):
         track = router.paint(net, "metal4", Rect(x0 - WIRE / 2, y - WIRE / 2, x1 + WIRE / 2, y + WIRE / 2))
         if net in PORTS:
             cell.add_port(net, "metal4", track)
+        else:
+            cell.add_probe(net, "metal4", track)
     cell.port_order = PORTS
     return cell
