@@ -130,4 +130,4 @@ These faults were found by running the built transmitter, not by reading the pla
      - The CI run of commit 076c881 failed in the fault ``cmfb_resistor_open_vos``. A layout fault fails LVS, so its extracted netlist keeps only the top cell's labels as net names, and the start files set only ``outp`` and ``outn`` there. The ``dc`` deck at ff_cold fell back on ngspice's aids, which failed, so ``vos`` had no value and the fault was not caught. The same commit passed on this machine with another extraction.
      - high
      - The top cell of ``lvds_tx`` labels every net that the start files set, the blocks' inner nets under their flat names, and none of the labels is a port.
-     - ``doc/operating_point.rst`` (Layout faults). ``tests/test_transmitter.py`` checks that every net of both start files is labelled in the built top cell on metal of the label's layer. The faults run of ``signoff/lvds_tx.toml`` found all 17 ``dc`` operating points of its faults by the direct iteration.
+     - ``doc/operating_point.rst`` (Layout faults). ``tests/test_transmitter.py`` checks that every net of both start files is labelled in the built top cell on metal of the label's layer. The CI run of commit d02f9b5 found all 10 ``dc`` operating points of its simulated faults by the direct iteration and caught all four faults.
