@@ -163,11 +163,31 @@ class Cell:
         self.labels.append(label)
         return label
 
-    def label_probes(self):
-        """Label every placed cell's probes here, under the flat name x{instance}_{net}.
+    def label_inner_nets(self):
+        """Label every net of this cell that is no port, and every placed cell's probes.
 
-        A layout fault's extraction keeps only the top cell's labels, so these give the
-        inner nets the names that the benches' nodesets use."""
+        A net of this cell's netlist is labelled on the port of the first placed cell that
+        the netlist puts on it, and a probe under the flat name x{instance}_{net}. A layout
+        fault's extraction keeps only the top cell's labels, so these give the inner nets
+        the names that the benches' nodesets use."""
+        placed = {f"x{instance.name}": instance for instance in self.instances}
+        pins = set(self.port_order or [port.name for port in self.ports])
+        named = set()
+        for line in self.subckt().splitlines():
+            fields = [field for field in line.split() if "=" not in field]
+            if not fields or fields[0].lower() not in placed:
+                continue
+            instance = placed[fields[0].lower()]
+            order = instance.cell.port_order or [port.name for port in instance.cell.ports]
+            nets = fields[1:-1]
+            if len(nets) != len(order):
+                raise ValueError(f"{fields[0]} of {self.name} has {len(nets)} nets for the {len(order)} ports of "
+                                 f"{instance.cell.name}")
+            for net, name in zip(nets, order):
+                if net not in pins and net not in named:
+                    named.add(net)
+                    port = instance.port(name)
+                    self.add_label(net, port.layer, port.rect)
         for instance in self.instances:
             for probe in instance.cell.probes:
                 self.add_label(f"x{instance.name}_{probe.name}", probe.layer, probe.rect.moved(instance.dx, instance.dy))

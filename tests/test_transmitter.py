@@ -45,27 +45,44 @@ def test_start_nets_labelled_in_the_top_cell(transmitter):
         found.update(text for text, _, _ in gds.labels(top_layout, top, number))
     for level in ("low", "high"):
         text = (folder / f"build/sizing/lvds_tx_start_{level}.inc").read_text()
-        flat = {name for name in re.findall(r"^\.nodeset v\(xdut\.([^.)]+)\)=", text, re.M)}
+        flat = set(re.findall(r"^\.nodeset v\(xdut\.([^.)]+)\)=", text, re.M))
         assert flat and not flat - found, sorted(flat - found)
     for label in cell.labels:
         assert layout.port_on_metal(top_layout, top, label), f"label {label.name} is not on {label.layer}"
 
 
-def test_probes_labelled_under_flat_names():
+def labelled_pair(tmp_path, nets):
+    template = tmp_path / "outer.spice.j2"
+    template.write_text(f".subckt outer a\nXamp {nets} inner\n.ends\n")
     inner = Cell("inner", "")
     inner.paint("metal2", Rect(0, 0, 4, 0.4))
-    inner.add_probe("ctrl", "metal2", Rect(0, 0, 4, 0.4))
-    outer = Cell("outer", "")
+    inner.add_port("in", "metal2", Rect(0, 0, 1, 0.4))
+    inner.add_port("out", "metal2", Rect(3, 0, 4, 0.4))
+    inner.add_probe("ctrl", "metal2", Rect(1.5, 0, 2.5, 0.4))
+    inner.port_order = ["in", "out"]
+    outer = Cell("outer", str(template))
     outer.place(inner, "amp", 10, 20)
     outer.add_port("a", "metal2", Rect(10, 20, 11, 20.4))
-    outer.label_probes()
-    assert [(label.name, label.rect) for label in outer.labels] == [("xamp_ctrl", Rect(10, 20, 14, 20.4))]
-    assert "label" not in inner.body_tcl()
+    outer.port_order = ["a"]
+    return outer
+
+
+def test_inner_nets_labelled_under_flat_names(tmp_path):
+    outer = labelled_pair(tmp_path, "a mid")
+    outer.label_inner_nets()
+    assert [(label.name, label.rect) for label in outer.labels] == [
+        ("mid", Rect(13, 20, 14, 20.4)), ("xamp_ctrl", Rect(11.5, 20, 12.5, 20.4))]
+    assert "label ctrl" not in outer.instances[0].cell.body_tcl()
     # a label is no port, and comes after every port make
     body = outer.body_tcl()
     assert body.count("port make") == 1
-    assert body.index("label xamp_ctrl c metal2") > body.index("port make 1")
+    assert body.index("label mid c metal2") > body.index("port make 1")
     assert body.rstrip().endswith("label xamp_ctrl c metal2")
+
+
+def test_inner_nets_need_a_net_for_each_port(tmp_path):
+    with pytest.raises(ValueError, match="1 nets for the 2 ports"):
+        labelled_pair(tmp_path, "a").label_inner_nets()
 
 
 def test_netlist_joins_the_five_cells(transmitter):

@@ -182,13 +182,6 @@ def lvds_tx(parameters):
     router.line("vbg", "metal5", [(x, y), (x, edge - WIRE / 2)], WIRE)
     cell.add_port("vbg", "metal5", Rect(x - WIRE / 2, edge - 2.0, x + WIRE / 2, edge))
 
-    # inner nets named on a port of a cell on them, and the cells' own inner nets
-    inner = {net: s.port(net) for net in ("gp_outp", "gp_outn", "gn_outp", "gn_outn", "ref_source", "ref_fixed",
-                                          "ref_control", "tail_p", "tail_n")}
-    inner.update({"vcm_ref": r.port("vcm_ref"), "ref_cmfb": r.port("ref_cmfb"), "shifted": h.port("out")})
-    for net, port in inner.items():
-        cell.add_label(net, port.layer, port.rect)
-    cell.label_probes()
-
     cell.port_order = PORTS
+    cell.label_inner_nets()
     return cell
