@@ -73,7 +73,7 @@ Layout faults
 
 A layout fault fails LVS, so ``signoff`` cannot give its extracted netlist the schematic's names, and the nets keep Magic's names instead (``net_6_9_167_33__a_1380_33466``). Only the nets labelled in the top cell keep theirs. Up to and including commit 076c881 the top cell labelled its seven pins alone, so the start files set only ``outp`` and ``outn`` in a faulty copy, and its operating point came from ngspice's aids again. The CI run of 076c881 failed on this. In the fault ``cmfb_resistor_open_vos``, the ``dc`` deck at ff_cold stopped after gmin stepping, source stepping and the transient operating point, so ``vos`` had no value there and the fault counted as not caught. The CI run of the same commit on this machine caught it, with all five decks found by dynamic gmin stepping.
 
-The top cell now labels every net that the start files set. The nets of ``lvds_tx`` itself are labelled on the port of the first block that its netlist puts on them, and each block records a place on each of its inner nets (``Cell.add_probe``) that the top cell labels under the flat name (``xcmamp_ctrl``). The labels are no ports (``Cell.add_label``), and LVS and the netlist's pins are as before. With them, the clean-clone CI run of commit d02f9b5 found all 10 operating points of the ``dc`` decks of its two simulated faults by the direct iteration, and caught all four faults. ``cmfb_resistor_open_vos`` moved VOS to between 1.397 V (ss_hot) and 1.461 V (ff_cold) with ``din`` high, above the specification's 1.375 V at every corner, and to between 1.042 V and 1.113 V with ``din`` low, under its 1.125 V. The labels lie on their own nets. In the good extraction of that run, the pieces that Magic named after each label all join the net of the label's name through the wiring resistors.
+The top cell now labels every net that the start files set. The nets of ``lvds_tx`` itself are labelled on the port of the first block that its netlist puts on them, and each block records a place on each of its inner nets (``Cell.add_probe``) that the top cell labels under the flat name (``xcmamp_ctrl``). The labels are no ports (``Cell.add_label``), and LVS and the netlist's pins are as before. With them, the clean-clone CI run of commit d02f9b5 found all 10 operating points of the ``dc`` decks of its two simulated faults by the direct iteration, and caught all four faults. ``cmfb_resistor_open_vos`` moved VOS to between 1.397 V (ss_hot) and 1.461 V (ff_cold) with ``din`` high, above the specification's 1.375 V at every corner, and to between 1.042 V and 1.113 V with ``din`` low, under its 1.125 V. The labels lie on their own nets. In the good extraction of that run, the pieces that Magic named after each label all join the net of the label's name through the wiring resistors. Commit beb2c6d moved the labels of the nets of ``lvds_tx`` itself onto the blocks that its netlist names first, and a local ``signoff run --only lvs,pex,drc`` of it passed, with the same holding for all 55 labels.
 
 As a measure of what the names are worth, the 205 ``dc`` decks of the good extraction of CI run C were started from the nets of ``lvds_tx`` itself alone, without the blocks' inner nets. The 18 that finished in the first 11 minutes, eight at a time, all needed dynamic gmin stepping, and the run was stopped there. With the full start, a whole ``dc`` deck, transient included, takes about 16 s of one core.
 
