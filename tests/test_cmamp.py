@@ -1,4 +1,3 @@
-import json
 import math
 import re
 
@@ -8,17 +7,14 @@ import layout
 from glaprim import gds, sim
 from glaprim.checks import rings
 
-from blocks.lvds_tx import build, cmfb_loop, sizing
+from blocks.lvds_tx import cmfb_loop, sizing
 from blocks.lvds_tx.cmfb import PORTS, lvds_cmamp
 from test_stage import ROOT
 
 
 @pytest.fixture(scope="module")
-def cmamp(tmp_path_factory):
-    """The block's own build into a folder of the test's, laid out as under the project root."""
-    folder = tmp_path_factory.mktemp("cmamp")
-    build.main(["--root", str(folder / "build")])
-    parameters = json.loads((folder / "build/sizing/lvds_tx.json").read_text())
+def cmamp(lvds_tx_build):
+    parameters, folder = lvds_tx_build
     return parameters, lvds_cmamp(parameters), folder / "build"
 
 

@@ -9,7 +9,7 @@ from glaprim import gds, sim
 from glaprim.loop import Margin
 from glaprim.checks import rings
 
-from blocks.lvds_tx import build, ref_loop, sizing
+from blocks.lvds_tx import ref_loop, sizing
 from blocks.lvds_tx.reference import PORTS, vbg_choice
 from blocks.ptat_bias import sizing as ptat
 
@@ -135,11 +135,8 @@ def test_loop_deck_refuses_other_netlists():
 
 # the cell, its layout and the hand check at tt
 @pytest.fixture(scope="module")
-def block(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("reference")
-    build.main(["--root", str(folder / "build")])
-    parameters = json.loads((folder / "build/sizing/lvds_tx.json").read_text())
-    return parameters, folder
+def block(lvds_tx_build):
+    return lvds_tx_build
 
 
 def test_ports_rings_and_multipliers(block):

@@ -1,3 +1,4 @@
+import shutil
 import struct
 from pathlib import Path
 
@@ -6,6 +7,8 @@ import pytest
 from glaprim import gds, gds_cell, magic
 from glaprim.primitives.mos_row import mos_row
 from glaprim.primitives.resistor_string import resistor_string
+
+from blocks.lvds_tx import build
 
 # stream record types, and the date fields that every writer of the build leaves
 BGNLIB, ENDLIB, BGNSTR = 0x01, 0x04, 0x05
@@ -50,3 +53,30 @@ def test_pcell_file_undated(tmp_path, monkeypatch):
     found = dates(cell.path)
     assert [kind for kind, _ in found] == [BGNLIB, BGNSTR]
     assert all(fields == NO_DATE for _, fields in found)
+
+
+# a fault build without its own sizing must give what the whole build gave
+def test_kept_sizing_builds_the_same_cells(lvds_tx_build, tmp_path):
+    _, folder = lvds_tx_build
+    root = tmp_path / "build"
+    shutil.copytree(folder / "build", root, ignore=shutil.ignore_patterns("magic", "loop"))
+    for name in ("gds/lvds_stage.gds", "gds/lvds_tx.gds", "spice/lvds_tx.spice", "sizing/lvds_tx_start_low.inc"):
+        (root / name).unlink()
+    assert build.main(["--root", str(root), "--only", "lvds_stage", "lvds_tx", "--keep-sizing"]) == 0
+    for name in ("gds/lvds_stage.gds", "gds/lvds_tx.gds", "spice/lvds_stage.spice", "spice/lvds_tx.spice",
+                 "sizing/lvds_tx_start_low.inc", "sizing/lvds_tx_start_high.inc", "sizing/lvds_tx.json"):
+        assert (root / name).read_bytes() == (folder / "build" / name).read_bytes(), name
+
+
+@pytest.mark.parametrize("record", [None, "{\"switch_p\": "])
+def test_kept_sizing_needs_a_whole_record(tmp_path, record, capsys):
+    root = tmp_path / "build"
+    if record is not None:
+        (root / "sizing").mkdir(parents=True)
+        (root / "sizing/lvds_tx.json").write_text(record)
+    with pytest.raises((SystemExit, ValueError)) as failure:
+        build.main(["--root", str(root), "--only", "lvds_tx", "--keep-sizing"])
+    if failure.type is SystemExit:
+        assert failure.value.code != 0
+        assert "lvds_tx.json" in capsys.readouterr().err
+    assert not (root / "gds/lvds_tx.gds").exists()

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -46,11 +47,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="blocks.lvds_tx.build")
     parser.add_argument("--root", default="build")
     parser.add_argument("--only", nargs="+", metavar="CELL", help="build these cells alone")
+    parser.add_argument("--keep-sizing", action="store_true",
+                        help="take the sizing that the last build wrote instead of simulating it again")
     args = parser.parse_args(argv)
     root = Path(args.root)
 
-    parameters = sizing.size(root / "sizing" / "lvds_tx")
-    sizing.write(parameters, root / "sizing" / "lvds_tx.json")
+    record = root / "sizing" / "lvds_tx.json"
+    if args.keep_sizing:
+        if not record.is_file():
+            parser.error(f"--keep-sizing needs {record} from an earlier build")
+        parameters = json.loads(record.read_text())
+    else:
+        parameters = sizing.size(root / "sizing" / "lvds_tx")
+        sizing.write(parameters, record)
     (root / "sizing" / "lvds_stage.param").write_text(bench_parameters(parameters))
     (root / "sizing" / "lvds_predriver.param").write_text(predriver_parameters(parameters))
     (root / "sizing" / "lvds_shifter.param").write_text(shifter_parameters())

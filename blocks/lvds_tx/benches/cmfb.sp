@@ -26,7 +26,8 @@ gstep_n 0 outn kick 0 {istep}
 
 xload outp outn rxp rxn test_load
 
-.options method=gear
+* KLU, because the default sparse solver spent more than half of the run factoring the extracted cell
+.options method=gear klu
 
 .control
 set num_threads=1

@@ -27,7 +27,8 @@ cpad_p outp 0 0.5p
 cpad_n outn 0 0.5p
 rload outp outn 100
 
-.options method=gear
+* KLU, because the default sparse solver spent more than half of the run factoring the extracted cell
+.options method=gear klu
 
 .control
 set num_threads=1

@@ -14,16 +14,17 @@ rload outp outn 100
 xdut din vbg outp outn vdd vddl 0 lvds_tx
 
 * Gear integration, because the trapezoidal rule at a 20 ns step left VOD off by up to 8 mV and
-* dvos by 6 mV against a 2 ns run; with gear the figures agree within 0.5 mV
-.options method=gear
+* dvos by 6 mV against a 2 ns run; with Gear at 100 ns they agree with a Gear run at 2 ns within 0.01 mV.
+* KLU, because the default sparse solver spent half of the run factoring the extracted cell.
+.options method=gear klu
 * every net starts at the schematic's operating point for the first din level, because the
 * Newton step from 0 V diverges on this cell and the stepping aids after it do not always recover
 .include $ROOT/build/sizing/lvds_tx_start_low.inc
 
 .control
 set num_threads=1
-* the pwl corners are breakpoints, so the step is cut at both din edges and grows to 20 ns between them
-tran 10n 4.3u 0 20n
+* the pwl corners are breakpoints, so the step is cut at both din edges and grows to 100 ns between them
+tran 10n 4.3u 0 100n
 
 * vos is read at the end of each state, and only counts when it moved less than the bound
 * over the last 200 ns (2 mV/us, the vos_settled row)
