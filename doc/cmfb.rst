@@ -318,7 +318,7 @@ The run length is shortened from the 20 µs at 1 ns first planned for this bench
      - 842.3
      - 0.024
 
-The CPU times in the results table are ngspice's user time under ``/usr/bin/time``, one thread, on the deck and extracted netlist that ``signoff`` wrote for each corner, while the machine's 8 cores carried a load of about 30 from other work. Against the budget of 60 s a run, the line takes 47.6 s to 61.9 s and bare pads 31.4 s to 47.4 s. The sf run with the line lies 3 % over, under that load. A time point of the extracted cell costs about 24 ms against about 2 ms on the schematic, so 20 µs at 1 ns (20,000 points) would take about 8 minutes a run. An attempt at that length was stopped after it had used more than 6 CPU minutes at tt without finishing.
+The CPU times in the results table are ngspice's user time under ``/usr/bin/time``, one thread, on the deck and extracted netlist that ``signoff`` wrote for each corner, while the machine's 8 cores carried a load of about 30 from other work. Against the budget of 60 s a run, the line takes 47.6 s to 61.9 s and bare pads 31.4 s to 47.4 s. The sf run with the line lies 3 % over, under that load. A time point of the extracted cell costs about 24 ms against about 2 ms on the schematic, so 20 µs at 1 ns (20,000 points) would take about 8 minutes a run. An attempt at that length was stopped after it had used more than 6 CPU minutes at tt without finishing. Both decks now solve with KLU, which gave the same figures to the last printed digit at tt and halved each run. In the two-core CI run of commit 63538c5 a run took 23 to 25 s with the line and 14 to 17 s with bare pads (``doc/flow.rst``).
 
 Verification
 ------------

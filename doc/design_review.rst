@@ -33,7 +33,7 @@ Findings
      - The CI budget assumed 8 cores, but a runner may have only 2. With the LTRA line the cost of a transient grows with the square of its time points, so an enable bench of 10 µs at a 10 ps step would take hours per corner.
      - high
      - Every budget is stated for 2 cores. Each bench states its stop time and maximum step, and the 1 ms start-up ramp runs without the line. A fault build remakes only the cells its patch touches.
-     - The wall time of every CI step is recorded in the closing note of each change, and every bench states its stop time and maximum step. The ``eye`` bench runs 144 UI at a maximum step of 10 ps. On the extracted ``lvds_tx`` it took 490 to 530 s of CPU per corner at 1 Gbit/s and about 300 s at 1.6 Gbit/s on one thread, far over its budget of 90 s, and the overrun is listed in ``signoff/pending`` as budget:eye with the options to shorten it (``doc/eye.rst``).
+     - The wall time of every CI step is recorded in the closing note of each change, and every bench states its stop time and maximum step. ``doc/flow.rst`` gives the single-thread time of every bench and the time of each CI step on two cores (IF2). The ``eye`` bench runs 144 UI at a maximum step of 10 ps and took 236 to 266 s a run at 1 Gbit/s, and the ``edge`` bench 78 to 92 s, over their budgets of 90 s and 60 s. Both stay listed in ``signoff/pending`` as budget:eye and budget:edge with the attempts to shorten them.
    * - DR4
      - While the PMOS pair has switched and the NMOS pair has not, source and sink drive the same output and VOD stays near 0 V. A skew of 150 ps takes the ss_hot edge past 350 ps.
      - medium
@@ -95,7 +95,7 @@ The rule adopted applies to the part that is not built yet.
      - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
      - high
      - Each state is held for at least 2 µs and VOS is read only after it has stopped moving. The ``dc`` bench has no line, so it can use a longer maximum step.
-     - The ``dc`` bench holds each state 2.1 µs and reads VOS only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds, with a 20 ns step between the ``din`` edges (``doc/lvds_tx.rst``). The sense resistors of ``lvds_cmamp`` are one rppd string with its midpoint tapped, whose mismatch moves VOS between the states by 2.1 mV at 3 sigma by Pelgrom's law.
+     - The ``dc`` bench holds each state 2.1 µs and reads VOS only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds, with a 100 ns step between the ``din`` edges (``doc/lvds_tx.rst``). The sense resistors of ``lvds_cmamp`` are one rppd string with its midpoint tapped, whose mismatch moves VOS between the states by 2.1 mV at 3 sigma by Pelgrom's law.
    * - 5
      - No bench checks that ``en`` low turns the driver off. The ``enable`` bench starts with ``en`` low and times VOS to its final value, so a driver that stays on passes in zero time, and one with only the sink left on passes as well.
      - medium
@@ -127,6 +127,11 @@ These faults were found by running the built transmitter, not by reading the pla
      - Every bench of ``lvds_tx`` starts each net at the schematic's operating point for its first ``din`` level, written by ``blocks/lvds_tx/start.py`` at build time. A power-up start from 0 V supplies was judged on the same decks and still failed in 8 of 168. The level shifter has no second operating point, so it was not redesigned. The build writes GDS files without dates, so two builds of one commit are byte for byte equal.
      - ``doc/operating_point.rst`` gives the study. ``tests/test_start.py`` holds Newton's method from 0 V failing on ``tests/cases/newton_from_zero.sp`` at ff_cold and converging from the start file to the stepped operating point within 0.1 mV, and ``tests/test_reproducible.py`` compares two builds byte for byte. The whole sign-off runs of two separate builds found every operating point, which the closing note of the change counts. A power-up transient of the extracted cell still stops in about half of the decks, so the ``startup`` bench must mend it (row:startup in ``signoff/pending``).
    * - IF2
+     - A clean clone of main at commit 16f3357 ran ``.ci/run`` in 27 min 22 s on 8 cores with 166 minutes of CPU. Held to two cores by ``taskset``, the run of commit 9fc38d4 took 73 min 45 s, past the 60-minute limit, with 3083 s of its 6856 s of ``lvds_tx`` simulation in the 205 ``dc`` runs. ``make signoff`` also built every cell a second time, and pytest built ``lvds_tx`` three times.
+     - high
+     - KLU and a 100 ns step between the ``din`` edges in ``dc``, KLU in ``cmfb`` and ``cmfb_pads``, one build for ``make`` and ``make signoff``, one ``lvds_tx`` build for pytest, and fault builds that take the kept sizing and remake only the cells their patches touch. The ``eye`` and ``edge`` decks are unchanged, because every shorter run tried moved a figure past 0.5 mV or 1 ps.
+     - ``doc/flow.rst`` gives every bench's time before and after and the comparisons on one extracted deck. The two-core run of commit 63538c5 took 46 min 43 s, with 4324 s of ``lvds_tx`` simulation. ``tests/test_reproducible.py`` holds a build on the kept sizing to the whole build byte for byte.
+   * - IF3
      - The CI run of commit 076c881 failed in the fault ``cmfb_resistor_open_vos``. A layout fault fails LVS, so its extracted netlist keeps only the top cell's labels as net names, and the start files set only ``outp`` and ``outn`` there. The ``dc`` deck at ff_cold fell back on ngspice's aids, which failed, so ``vos`` had no value and the fault was not caught. The same commit passed on this machine with another extraction.
      - high
      - The top cell of ``lvds_tx`` labels every net that the start files set, the blocks' inner nets under their flat names, and none of the labels is a port.

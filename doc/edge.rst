@@ -155,7 +155,7 @@ All three rows were met at every corner. Each of the four rises and each of the 
 
 The first level shifter, with two outputs into a pre-driver with two inputs, gave no figure at any corner (``signoff sim`` at commit fbacb29). After every falling ``din`` edge the differential voltage stayed within about 30 mV of 0 V for about 100 ps and crossed 0 V three times, so the script refused the edge. The shifter's falling output led its rising one by 34 to 92 ps, and the pre-driver turned that lead into skew between the P and N switch gates, the stall of DR4. The level shifter of one output above has no such skew.
 
-The CPU times in the table are those of the single ngspice thread of each run with the default solver. The machine was shared at a load of 14 to 18 on 8 cores, so each run took about twice as long in wall time (372 to 516 s). One run takes three to four times the 60 s budget of an extracted ``edge`` run in glaprim architecture, section Flow and CI, and the overrun is listed in ``signoff/pending``. The time grows with the number of time points at the 10 ps step, 3.4 to 4.5 s of CPU time per ns of simulated time on the extracted cell. With ``.options klu`` the same extracted run at tt took 74 s of wall time against 277 s with the default solver, both at a load of about 14 on 8 cores (``signoff sim`` of the bench and a copy with KLU at commit 34e35f0), and the rise, fall and distortion agreed within 0.02 ps, so the deck now uses KLU.
+The CPU times in the table are those of the single ngspice thread of each run with the default solver. The machine was shared at a load of 14 to 18 on 8 cores, so each run took about twice as long in wall time (372 to 516 s). One run takes three to four times the 60 s budget of an extracted ``edge`` run in glaprim architecture, section Flow and CI, and the overrun is listed in ``signoff/pending``. The time grows with the number of time points at the 10 ps step, 3.4 to 4.5 s of CPU time per ns of simulated time on the extracted cell. With ``.options klu`` the same extracted run at tt took 74 s of wall time against 277 s with the default solver, both at a load of about 14 on 8 cores (``signoff sim`` of the bench and a copy with KLU at commit 34e35f0), and the rise, fall and distortion agreed within 0.02 ps, so the deck now uses KLU. In the two-core CI run of commit 63538c5 each run took 78 to 92 s of one thread. Four measured edges instead of eight, and a maximum step of 12.5 ps, were tried on the extracted decks and not applied (``doc/flow.rst``). The distortion at ss_hot still grows by about 1 ps over the first edges, so the shorter pattern read it 1.2 ps low, and budget:edge stays listed.
 
 Verification
 ------------

@@ -284,3 +284,5 @@ Every run is far over the budget of 90 s on one thread, and the ten runs of a si
 - On the schematic at tt, a maximum step of 20 ps instead of 10 ps took 18 s instead of 33 s and gave 683.8 mV and 0.984 UI instead of 684.6 mV and 0.985 UI.
 
 The pattern cannot be cut, because the specification asks for PRBS7. The schematic run takes about 33 s at tt and 1 Gbit/s, so the extracted netlist's size, not the line, sets the cost.
+
+In the two-core CI run of commit 63538c5 each run took 236 to 266 s of one thread at 1 Gbit/s and 158 to 168 s at 1.6 Gbit/s (``doc/flow.rst``). The extracted cell holds 681 transistors, one for each finger, against about 150 in the schematic, and their evaluation, ngspice's load time, takes about two thirds of a run. Maximum steps of 12.5 to 100 ps and 8 bits of lead-in instead of 16 were run on the extracted decks and each moved a figure past 0.5 mV or 1 ps at some corner. A 20 ps step read 466 mV at tt instead of 667 mV. None is applied, and budget:eye stays listed. ``doc/flow.rst`` gives the figures of each attempt.

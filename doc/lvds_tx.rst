@@ -45,7 +45,7 @@ The subcircuit's pins are, in order, ``din vbg outp outn vdd vddl vss``.
 DC levels
 ---------
 
-The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω, feeds ``vddl`` from the corner's parameter and drives ``din`` from 0 V to ``vddl`` at 0.1 µs and back at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 20 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at that step left VOD off by up to 8 mV against a run at 2 ns. Every net starts at the schematic's operating point with ``din`` low (``build/sizing/lvds_tx_start_low.inc``), because Newton's method from 0 V does not find this cell's operating point and ngspice's stepping aids failed in 17 of the 205 decks of one extraction (``doc/operating_point.rst``). The 205 runs of ``signoff sim signoff/lvds_tx.toml dc -j 8`` took 162 min of CPU with the old start, most of it in the failing decks, and 55 min with the new one.
+The ``dc`` testbench (``blocks/lvds_tx/benches/dc.sp``) loads the outputs with 100 Ω, feeds ``vddl`` from the corner's parameter and drives ``din`` from 0 V to ``vddl`` at 0.1 µs and back at 2.2 µs, so each state is held 2.1 µs. VOS is read at the end of each state and counts only when it moved by less than 2 mV/µs over the last 200 ns, which the project row ``vos_settled`` holds. The testbench has no line, so the step grows to 100 ns between the ``din`` edges, where the PWL breakpoints cut it. It integrates with Gear, because the trapezoidal rule at a 20 ns step left VOD off by up to 8 mV against a run at 2 ns, and it solves with KLU. Gear at 100 ns gives the figures of a Gear run at 2 ns within 0.01 mV (``doc/flow.rst``). Every net starts at the schematic's operating point with ``din`` low (``build/sizing/lvds_tx_start_low.inc``), because Newton's method from 0 V does not find this cell's operating point and ngspice's stepping aids failed in 17 of the 205 decks of one extraction (``doc/operating_point.rst``). The 205 runs of ``signoff sim signoff/lvds_tx.toml dc -j 8`` took 162 min of CPU with the old start, most of it in the failing decks, and 55 min with the new one.
 
 The figures below come from the ``signoff run signoff/lvds_tx.toml`` of the clean-clone CI run at commit 4467a88, on the extracted netlist with R and C, with ``din`` through the level shifter. All 205 operating points were found, and ΔVOD lies within −0.12 to +0.13 mV and ΔVOS within −2.60 to +1.51 mV, mean and three sigma at the worst corner. The design of commit eb342a8 gave the same corner figures with its old start, where 27 of the 200 mismatch runs had no operating point.
 

@@ -115,23 +115,7 @@ The post script runs after every mismatch sample as well, and the row does not j
 Testbench time
 --------------
 
-The ``dc`` deck runs to 4.3 µs with a maximum step of 20 ns (``tran 10n 4.3u 0 20n``, Gear integration), and the ``din`` breakpoints cut the step at both edges. The times below are the CPU time of ngspice alone on one thread for the deck that ``signoff`` wrote at each corner, rerun one at a time at commit 58a6859. The budget is 20 s for each run. The post script adds about 0.5 s to each run on an idle core, most of it the import of sympy. It also runs after each of the 200 mismatch runs of the ``dvod`` and ``dvos`` rows, and in the run above, on a machine loaded well past its cores, the post scripts of all 205 ``dc`` runs took 312 s against 10,130 s for the simulations (3 %).
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - time (s)
-   * - tt
-     - 16.7
-   * - ss_hot
-     - 13.4
-   * - ff_cold
-     - 18.3
-   * - sf
-     - 15.9
-   * - fs
-     - 15.5
+The ``dc`` deck runs to 4.3 µs with a maximum step of 100 ns (``tran 10n 4.3u 0 100n``, Gear integration, KLU), and the ``din`` breakpoints cut the step at both edges. In the two-core CI run of commit 63538c5 each of the 205 runs took 3.8 to 8.8 s of one thread, 976 s in all, against 3083 s with the default solver and a 20 ns step in the run of commit 9fc38d4 (``doc/flow.rst``). The budget is 20 s for each run. The post script adds about 0.6 s to each run, most of it the import of sympy, 125 s over the 205 runs.
 
 Verification
 ------------
