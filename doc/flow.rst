@@ -141,6 +141,8 @@ Two of the after-run's decks were run again alone on an idle core under ``/usr/b
 CI steps on two cores
 ---------------------
 
+The third column is a later run of commit e77b5ea, which changed only the documentation and ``signoff/pending`` over 63538c5. It ran alone on its two cores while a few single simulations ran on the others, and its runs took 5 to 15 % longer than those of 63538c5.
+
 .. list-table::
    :header-rows: 1
 
@@ -148,43 +150,51 @@ CI steps on two cores
      - budget on 2 cores
      - before, run of 9fc38d4 (s)
      - after, run of 63538c5 (s)
+     - after, run of e77b5ea (s)
    * - install
      -
      - 6
+     - 5
      - 5
    * - ``make``
      - 5 min
      - 111
      - 104
+     - 114
    * - ``make test``
      - 5 min
      - 395
      - 250
+     - 281
    * - ``make signoff``
      - 43 min
      - 3913
      - 2444
+     - 2702
    * - of which the ``lvds_tx`` spec stage
      -
      - 3531
      - 2270
+     - 2529
    * - of which the ``lvds_tx`` faults
      -
      - 250
      - 118
+     - 108
    * - whole CI
      - 55 min
      - 4425 (73 min 45 s)
      - 2803 (46 min 43 s)
+     - 3102 (51 min 42 s)
 
-Before the changes, ``make signoff`` built every cell a second time (about 110 s) because its target ``all`` had no file to compare with. The primitives' checks took about 80 s in both runs.
+Before the changes, ``make signoff`` built every cell a second time (about 110 s) because its target ``all`` had no file to compare with. The primitives' sign-off takes about one to one and a half minutes, and ``signoff run signoff/primitives.toml`` alone on two cores took 57 s after the run of e77b5ea. The sign-off of ``lvds_tx`` with its faults therefore took about 40 and 44 minutes in the two runs after the changes, over its budget of 35 minutes, and ``signoff/pending`` lists it as budget:signoff_lvds_tx. The ``eye`` runs are about half of its simulation time.
 
 Changes
 -------
 
 Each change below keeps the figures of the sign-off table. Solver and step changes were compared on the same extracted deck, so that the comparison does not depend on the extraction.
 
-``dc``. KLU, and a maximum step of 100 ns instead of 20 ns between the ``din`` edges, where the breakpoints still cut the step. Gear keeps the settled levels. The same extracted decks of the CI run of 9fc38d4 on 8 cores, rerun at tt, ss_hot, ff_cold, sf and fs and at three mismatch samples (tt 1, ss_hot 7, ff_cold 3), gave VOD, VOS, ΔVOD and ΔVOS within 0.01 mV of a Gear run at a 2 ns step, which itself agrees with the 20 ns run within 0.001 mV. At tt the run took 4.6 s instead of 13.6 s, of which about 2.3 s is the loading and expansion of the netlist. ``signoff sim signoff/lvds_tx.toml dc`` found all 205 operating points by the direct iteration with KLU, and its rows ``vod``, ``vos``, ``dvod`` and ``dvos`` agreed with those of the 8-core CI run within 0.005 mV.
+``dc``. KLU, and a maximum step of 100 ns instead of 20 ns between the ``din`` edges, where the breakpoints still cut the step. Gear keeps the settled levels. The same extracted decks of the CI run of 9fc38d4 on 8 cores, rerun at tt, ss_hot, ff_cold, sf and fs and at three mismatch samples (tt 1, ss_hot 7, ff_cold 3), gave VOD, VOS, ΔVOD and ΔVOS within 0.01 mV of a Gear run at a 2 ns step, which itself agrees with the 20 ns run within 0.001 mV. At tt the run took 4.6 s instead of 13.5 s, of which about 2.3 s is the loading and expansion of the netlist. ``signoff sim signoff/lvds_tx.toml dc`` found all 205 operating points by the direct iteration with KLU, and its rows ``vod``, ``vos``, ``dvod`` and ``dvos`` agreed with those of the 8-core CI run within 0.005 mV.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +230,7 @@ Faults. ``blocks.lvds_tx.build --keep-sizing`` takes the sizing record of the la
 Tried and not applied
 ---------------------
 
-Each of these cut the ``eye`` or ``edge`` time and moved a figure past the tolerance of 0.5 mV or 1 ps, so none is in the decks. All were run on the extracted decks of the CI run of 9fc38d4 on 8 cores.
+None of these is in the decks. All but two moved a figure past 0.5 mV or 1 ps. The looser convergence saved too little to be worth a change of the decks, and the ``edge`` step of 12.5 ps is not applied for the reason in its row. All were run on the extracted decks of the CI run of 9fc38d4 on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +250,9 @@ Each of these cut the ``eye`` or ``edge`` time and moved a figure past the toler
    * - ``eye``, maximum step 25 ps to 100 ps, with ``trtol`` of 1 to 7
      - 33 % to 62 %
      - width at tt by +0.0006 to +0.0043 UI, height by −1.27 to +0.54 mV
+   * - ``eye``, looser convergence (``vntol=1e-5 abstol=1e-10``, or ``reltol=2e-3``)
+     - 94 % to 100 %
+     - nothing past 0.02 mV, but the Newton iterations fell by 3 % at most, because each time point needs two or three of them at any tolerance
    * - ``eye``, 8 bits of lead-in instead of 16, 136 UI
      - about 94 %
      - height at tt by +0.8 mV, width at ss_hot by −0.0091 UI, width at ff_cold and 1.6 Gbit/s by −0.034 UI
@@ -250,4 +263,4 @@ Each of these cut the ``eye`` or ``edge`` time and moved a figure past the toler
      - 78 %
      - rise and fall at tt by +0.5 and +0.65 ps; not run at the other corners, because the same step moved the eye width at ff_cold further than at tt
 
-A run at a 5 ps step gave 667.09 mV and 0.8433 UI at tt against 667.44 mV and 0.8432 UI at 10 ps, so the eye height of the 10 ps run carries about 0.3 mV of step error. The eye and edge figures also move between two extractions of one GDS file. In the runs of 9fc38d4 and 63538c5, whose ``eye`` and ``edge`` decks and GDS files are equal, ``eye_height_1g6`` at tt read 661.35 and 660.73 mV and ``dcd`` at ff_cold 14.26 and 13.36 ps. The two extracted netlists hold the same devices and the same resistor and capacitor values under other names of the net pieces, so ngspice orders the matrix differently and converges within its relative tolerance of 0.1 %.
+A run at a 5 ps step gave 667.09 mV and 0.8433 UI at tt against 667.44 mV and 0.8432 UI at 10 ps, so the eye height of the 10 ps run carries about 0.3 mV of step error. The eye and edge figures also move between two extractions of one GDS file. In the runs of 9fc38d4 and 63538c5, whose ``eye`` and ``edge`` decks and GDS files are equal, ``eye_height_1g6`` at tt read 661.35 and 660.73 mV and ``dcd`` at ff_cold 14.26 and 13.36 ps. The two extracted netlists hold the same devices and the same resistor and capacitor values, but on 20 nets some capacitors join other pieces of the net. On ``ref_cmfb``, for one, a group of ten capacitors sits on a transistor's piece that ends in 15 Ω of wire in the netlist of 9fc38d4, and on a transistor's piece that ends in two wires of 1452.89 Ω and two of 31.30 Ω in that of 63538c5. Each netlist gives its own figure again when rerun (661.349 mV from the deck of 9fc38d4), and reversing the order of the elements of the 63538c5 netlist gave 660.729 mV again, so the difference lies in the extracted circuits and not in the simulation. It is listed in ``signoff/pending`` as repeat:extraction, and the bench changes above were compared on one extracted deck for that reason.
