@@ -187,7 +187,7 @@ The third column is a later run of commit e77b5ea, which changed only the docume
      - 2803 (46 min 43 s)
      - 3102 (51 min 42 s)
 
-Before the changes, ``make signoff`` built every cell a second time (about 110 s) because its target ``all`` had no file to compare with. The primitives' sign-off takes about one to one and a half minutes, and ``signoff run signoff/primitives.toml`` alone on two cores took 57 s after the run of e77b5ea. The sign-off of ``lvds_tx`` with its faults therefore took about 40 and 44 minutes in the two runs after the changes, over its budget of 35 minutes, and ``signoff/pending`` lists it as budget:signoff_lvds_tx. The ``eye`` runs are about half of its simulation time.
+Before the changes, ``make signoff`` built every cell a second time (about 110 s) because its target ``all`` had no file to compare with. ``signoff run signoff/primitives.toml`` alone on two cores took 57 s after the run of e77b5ea, so the sign-off of ``lvds_tx`` with its faults took about 40 and 44 minutes in the two runs after the changes, over its budget of 35 minutes, and ``signoff/pending`` lists it as budget:signoff_lvds_tx. The ``eye`` runs are about half of its simulation time.
 
 Changes
 -------
