@@ -18,7 +18,8 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p build && touch $@
 
-test: $(INSTALLED)
+# the tests read the block's cells from the build rather than making them again
+test: $(BUILT)
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run even when the first fails, and make fails if either did

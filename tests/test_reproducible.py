@@ -1,3 +1,4 @@
+import os
 import shutil
 import struct
 from pathlib import Path
@@ -80,3 +81,20 @@ def test_kept_sizing_needs_a_whole_record(tmp_path, record, capsys):
         assert failure.value.code != 0
         assert "lvds_tx.json" in capsys.readouterr().err
     assert not (root / "gds/lvds_tx.gds").exists()
+
+
+def test_stale_build_is_refused(tmp_path):
+    from conftest import stale_build
+    (tmp_path / "glaprim").mkdir()
+    (tmp_path / "blocks").mkdir()
+    source = tmp_path / "blocks/cell.py"
+    source.write_text("")
+    assert "missing" in stale_build(tmp_path)
+    stamp = tmp_path / "build/.built"
+    stamp.parent.mkdir()
+    stamp.write_text("")
+    os.utime(source, (1000, 1000))
+    os.utime(stamp, (2000, 2000))
+    assert stale_build(tmp_path) is None
+    os.utime(source, (3000, 3000))
+    assert "blocks/cell.py is newer" in stale_build(tmp_path)
