@@ -129,8 +129,8 @@ These faults were found by running the built transmitter, not by reading the pla
    * - IF2
      - A clean clone of main at commit 16f3357 ran ``.ci/run`` in 27 min 22 s on 8 cores with 166 minutes of CPU. Held to two cores by ``taskset``, the run of commit 9fc38d4 took 73 min 45 s, past the 60-minute limit, with 3083 s of its 6856 s of ``lvds_tx`` simulation in the 205 ``dc`` runs. ``make signoff`` also built every cell a second time, and pytest built ``lvds_tx`` three times.
      - high
-     - KLU and a 100 ns step between the ``din`` edges in ``dc``, KLU in ``cmfb`` and ``cmfb_pads``, one build for ``make`` and ``make signoff``, one ``lvds_tx`` build for pytest, and fault builds that take the kept sizing and remake only the cells their patches touch. The ``eye`` and ``edge`` decks are unchanged, because the shorter runs tried moved a figure past 0.5 mV or 1 ps or saved too little (``doc/flow.rst``).
-     - ``doc/flow.rst`` gives every bench's time before and after and the comparisons on one extracted deck. The two-core run of commit 63538c5 took 46 min 43 s, with 4324 s of ``lvds_tx`` simulation, and that of commit e77b5ea 51 min 42 s. The sign-off of ``lvds_tx`` with its faults stays over its own 35 minutes (budget:signoff_lvds_tx in ``signoff/pending``). ``tests/test_reproducible.py`` holds a build on the kept sizing to the whole build byte for byte.
+     - KLU and a 100 ns step between the ``din`` edges in ``dc``, KLU in ``cmfb`` and ``cmfb_pads``, one build for ``make``, ``make test`` and ``make signoff``, and fault builds that take the kept sizing and remake only the cells their patches touch. The ``eye`` and ``edge`` decks are unchanged, because the shorter runs tried moved a figure past 0.5 mV or 1 ps or saved too little (``doc/flow.rst``).
+     - ``doc/flow.rst`` gives every bench's time before and after and the comparisons on one extracted deck. The two-core run of commit 63538c5 took 46 min 43 s, with 4324 s of ``lvds_tx`` simulation, those of commits e77b5ea and 3a003f5 51 min 42 s and 57 min 2 s on the same machine as it slowed down (``doc/flow.rst``). The sign-off of ``lvds_tx`` with its faults stays over its own 35 minutes (budget:signoff_lvds_tx in ``signoff/pending``). ``tests/test_reproducible.py`` holds a build on the kept sizing to the whole build byte for byte.
    * - IF3
      - The CI run of commit 076c881 failed in the fault ``cmfb_resistor_open_vos``. A layout fault fails LVS, so its extracted netlist keeps only the top cell's labels as net names, and the start files set only ``outp`` and ``outn`` there. The ``dc`` deck at ff_cold fell back on ngspice's aids, which failed, so ``vos`` had no value and the fault was not caught. The same commit passed on this machine with another extraction.
      - high

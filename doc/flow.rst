@@ -141,7 +141,7 @@ Two of the after-run's decks were run again alone on an idle core under ``/usr/b
 CI steps on two cores
 ---------------------
 
-The third column is a later run of commit e77b5ea, which changed only the documentation and ``signoff/pending`` over 63538c5. It ran alone on its two cores while a few single simulations ran on the others, and its runs took 5 to 15 % longer than those of 63538c5.
+The last two columns are later runs of commits e77b5ea and 3a003f5, which changed only the documentation and ``signoff/pending`` over 63538c5. They ran alone on their two cores, with at most a few single simulations on the others, and still took longer, because the machine itself slowed down. One ``dc`` deck run alone on an idle core took 4.2 s of user time during the run of e77b5ea and 6.6 s at the end of that of 3a003f5, and the simulations of ``lvds_tx`` added up to 4324 s, 4838 s and 5387 s in the three runs after the changes. On the machine at its slowest the whole CI took 57 minutes, over the 55 minutes of the architecture and under the 60-minute limit.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +151,11 @@ The third column is a later run of commit e77b5ea, which changed only the docume
      - before, run of 9fc38d4 (s)
      - after, run of 63538c5 (s)
      - after, run of e77b5ea (s)
+     - after, run of 3a003f5 (s)
    * - install
      -
      - 6
+     - 5
      - 5
      - 5
    * - ``make``
@@ -161,33 +163,39 @@ The third column is a later run of commit e77b5ea, which changed only the docume
      - 111
      - 104
      - 114
+     - 119
    * - ``make test``
      - 5 min
      - 395
      - 250
      - 281
+     - 293
    * - ``make signoff``
      - 43 min
      - 3913
      - 2444
      - 2702
+     - 3005
    * - of which the ``lvds_tx`` spec stage
      -
      - 3531
      - 2270
      - 2529
+     - 2810
    * - of which the ``lvds_tx`` faults
      -
      - 250
      - 118
      - 108
+     - 135
    * - whole CI
      - 55 min
      - 4425 (73 min 45 s)
      - 2803 (46 min 43 s)
      - 3102 (51 min 42 s)
+     - 3422 (57 min 2 s)
 
-Before the changes, ``make signoff`` built every cell a second time (about 110 s) because its target ``all`` had no file to compare with. ``signoff run signoff/primitives.toml`` alone on two cores took 57 s after the run of e77b5ea, so the sign-off of ``lvds_tx`` with its faults took about 40 and 44 minutes in the two runs after the changes, over its budget of 35 minutes, and ``signoff/pending`` lists it as budget:signoff_lvds_tx. The ``eye`` runs are about half of its simulation time.
+Before the changes, ``make signoff`` built every cell a second time (about 110 s) because its target ``all`` had no file to compare with. ``signoff run signoff/primitives.toml`` alone on two cores took 57 s after the run of e77b5ea, so the sign-off of ``lvds_tx`` with its faults took about 40, 44 and 49 minutes in the three runs after the changes, over its budget of 35 minutes, and ``signoff/pending`` lists it as budget:signoff_lvds_tx. The ``eye`` runs are about half of its simulation time.
 
 Changes
 -------
@@ -225,7 +233,7 @@ Each change below keeps the figures of the sign-off table. Solver and step chang
 
 Faults. ``blocks.lvds_tx.build --keep-sizing`` takes the sizing record of the last build instead of simulating the sizing again, which takes 65 of the 89 s of a build. The faults ``cmfb_resistor_open_vos``, ``cmfb_resistor_open_lvs`` and ``metal_spacing_cut`` use it and build only ``lvds_tx`` or ``lvds_stage`` and ``lvds_tx``, the cells their patches touch. ``tail_source_half_width`` patches the sizing and sizes again. ``tests/test_reproducible.py`` holds a build with the kept sizing to the whole build byte for byte, and a missing or garbled sizing record fails the build.
 
-``make test``. The tests of ``lvds_cmamp`` and ``lvds_ref`` each built the whole ``lvds_tx`` once more. They now share the session's build with the other tests.
+``make test``. The tests of ``lvds_cmamp`` and ``lvds_ref`` each built the whole ``lvds_tx`` once more, and the other tests built it once for the session. They now share one copy of the cells that ``make`` built, since ``make test`` depends on the build, and the session fails when a source under ``glaprim/`` or ``blocks/`` is newer than ``build/.built``. The first part of this change is in the three runs above, and the copy of the build came after them.
 
 Tried and not applied
 ---------------------

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine, installing the package and it
 | `make signoff` | builds every layout and netlist into `build/` and runs sign-off on `signoff/primitives.toml` and `signoff/lvds_tx.toml` |
 | `make test` | runs the pytest suite in `tests/` |
 
-`make` alone builds `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell, and `make signoff` builds again only when a file under `glaprim/` or `blocks/` has changed since. The build needs `PDK_ROOT` with the `ihp-sg13g2` kit, Magic, ngspice, and KLayout (the `klayout` command, which draws the kit's PCells, and its Python module).
+`make` alone builds `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell, and `make test` and `make signoff` build again only when a file under `glaprim/` or `blocks/` has changed since. The tests read the cells of `lvds_tx` from that build. The build needs `PDK_ROOT` with the `ihp-sg13g2` kit, Magic, ngspice, and KLayout (the `klayout` command, which draws the kit's PCells, and its Python module).
 
 ## Sign-off
 
