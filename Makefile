@@ -11,6 +11,7 @@ all: $(BUILT)
 $(BUILT): $(INSTALLED) $(SOURCES)
 	$(PYTHON) -m glaprim.build --root build
 	$(PYTHON) -m blocks.lvds_tx.build --root build
+	$(PYTHON) -m blocks.ptat_bias.build --root build
 	$(PYTHON) -m glaprim.checks.rings build/gds/*.gds
 	touch $@
 

@@ -32,6 +32,16 @@ SETTLED = 1e-4
 # R2 / R1 of a core must lie in this range, and a sweep that gives another ratio has failed
 RATIO_RANGE = (4.0, 12.0)
 
+# MOS devices of the cell as (device, finger width, length, fingers); the mirror's unit is two fingers
+MIRROR = ("sg13_hv_pmos", 2.0, 2.0, 2)
+CASCODE = ("sg13_hv_pmos", 2.0, 1.0, 1)
+# The start-up pull-down is long to soften its kick. At 1 um the extracted cell's 1 us supply ramp
+# stopped at a time step too small in two of six decks, at 6 um in two of sixty, at 10 um in none.
+START = ("sg13_hv_nmos", 0.5, 10.0, 1)
+RELEASE = ("sg13_hv_nmos", 0.5, 1.0, 1)
+# the kick capacitor is a PMOS gate from vdd to the start node, inverted while vdd outruns that node
+KICK = ("sg13_hv_pmos", 2.0, 2.0, 1)
+
 
 def segment(name, a, b, length):
     return f"x{name} {a} {b} 0 {RESISTOR} w={WIDTH:g}u l={length:g}u"
@@ -187,6 +197,15 @@ def check_vbg(values):
     return values
 
 
+def devices():
+    """The cell's MOS devices by role."""
+    found = {}
+    for role, (device, w, l, fingers) in (("mirror", MIRROR), ("cascode", CASCODE), ("start", START),
+                                          ("release", RELEASE), ("kick", KICK)):
+        found[role] = {"device": device, "w": w, "l": l, "fingers": fingers}
+    return found
+
+
 def size(folder="build/sizing/ptat_bias"):
     folder = Path(folder)
     corners = sim.corners()
@@ -224,6 +243,7 @@ def size(folder="build/sizing/ptat_bias"):
     result["vbg_sweep_tt"] = {"from_c": SWEEP[0], "to_c": SWEEP[1], "min_v": round(min(sweep["vbg"]), 5),
                               "max_v": round(max(sweep["vbg"]), 5)}
     result["vptat_sweep_tt"] = {"min_v": round(min(sweep["vptat"]), 4), "max_v": round(max(sweep["vptat"]), 4)}
+    result["devices"] = devices()
     return result
 
 

@@ -1,0 +1,23 @@
+bias and temperature cell: vptat after a vdd ramp from 0 V, against the operating point of the running cell
+.param ramp=1u
+.csparam stop={ramp + 200u}
+vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+xdut vbg vptat vdd 0 ptat_bias
+
+* the running operating point is found apart from the ramp, near the running state, because the
+* core also has a zero-current one; the transient starts from every node at 0 V and ignores these
+.nodeset v(xdut.pg)={vdd - 0.75} v(xdut.pc)={vdd - 1.7} v(xdut.b)=0.65 v(vbg)=1.03 v(vptat)=0.55
++ v(xdut.e2)=0.055 v(xdut.x)=0
+* KLU, because the default sparse solver took 18 s against 8.5 s with KLU for the 1 ms ramp at tt
+.options klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata running.txt v(vptat)
+tran 0.1u $&stop 0 0.2u uic
+wrdata startup.txt v(vptat) v(vdd)
+.endc
+.end
