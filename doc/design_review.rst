@@ -23,7 +23,7 @@ Findings
      - With the kit's npn13G2 model the temperature-flat ``vbg`` lies at 1.04 to 1.07 V, not 1.2 V. Sizing ``Rref`` and ``Rset`` from 1.2 V puts ``vcm_ref`` at 1.08 to 1.11 V, so VOS falls below the specification's 1.125 V at every corner.
      - high
      - ``vbg`` is sized for zero slope at the kit's flat point, and the ``lvds_tx`` sizing reads it from the ``ptat_bias`` sizing. The corner spread of ``vbg`` is carried into the VOD and VOS budgets and into the VOD check.
-     - ``blocks/ptat_bias/sizing.py`` sizes R2 / R1 for zero slope at 27 °C from kit simulations and writes ``vbg`` for every corner (1.0238 V at tt, 1.0276 V at ss_hot, 1.0249 V at ff_cold). The ``lvds_tx`` sizing reads it for Rset and Rref, and the ``ref`` bench feeds it to ``lvds_ref``, whose row ``ref_vcm`` (1.20 to 1.30 V) is met at every corner, see ``doc/reference.rst``. The VOD check (``doc/vod_check.rst``) carries each corner's ``vbg``, Rset at the corner's rppd and the mirror ratios into a sympy model of VOD, and the project row ``vod_check`` holds the ``dc`` bench's VOD within 0.8 to 1.2 of it at every corner (0.992 to 1.039 on the extracted ``lvds_tx``). The cell itself is listed in ``signoff/pending`` as cell:ptat_bias. The ΔVBE of the core's 1 : 8 npn13G2 pair is held by the ``npn_array`` rows in ``signoff/primitives.toml`` at −40, 27 and 125 °C on the extracted array (55.04 mV at 27 °C and 0.28 µA), see ``doc/npn_array.rst``.
+     - ``blocks/ptat_bias/sizing.py`` sizes R2 / R1 for zero slope at 27 °C from kit simulations and writes ``vbg`` for every corner (1.0238 V at tt, 1.0276 V at ss_hot, 1.0249 V at ff_cold). The ``lvds_tx`` sizing reads it for Rset and Rref, and the ``ref`` bench feeds it to ``lvds_ref``, whose row ``ref_vcm`` (1.20 to 1.30 V) is met at every corner, see ``doc/reference.rst``. The VOD check (``doc/vod_check.rst``) carries each corner's ``vbg``, Rset at the corner's rppd and the mirror ratios into a sympy model of VOD, and the project row ``vod_check`` holds the ``dc`` bench's VOD within 0.8 to 1.2 of it at every corner (0.992 to 1.039 on the extracted ``lvds_tx``). The cell ``ptat_bias`` is built, and on its extracted netlist ``vbg`` at each corner lies within 0.3 % of the sizing's, which moves VOS by at most 3.6 mV (``doc/ptat_bias.rst``). The ΔVBE of the core's 1 : 8 npn13G2 pair is held by the ``npn_array`` rows in ``signoff/primitives.toml`` at −40, 27 and 125 °C on the extracted array (55.04 mV at 27 °C and 0.28 µA), see ``doc/npn_array.rst``.
    * - DR2
      - A 40 µm PMOS switch with its well on ``vdd`` drops about 1.2 V at ss_hot and leaves the tail source 0.4 V instead of the 1.3 V budgeted. The source falls into triode and VOD drops to 234 to 263 mV.
      - high
@@ -48,7 +48,7 @@ Findings
      - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
      - medium
      - The crossing study adds ss and sf at -40 °C and 125 °C with ``vdd`` 3.6 V and ``vddl`` 1.08 V and runs the ``edge`` bench there. The ``dc`` bench reaches its states by a transient on ``din``.
-     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx``, now with ``din`` through the level shifter (at most 22.1 ps, ``doc/edge.rst``). The level shifter is sized by a kit sweep at these four crossings, and on its extracted cell it flips a lone 1 ns pulse at each of them within 541 to 936 ps (``doc/shifter.rst``). At ss_hot and at the 125 °C crossings that bit comes out 171 to 282 ps short, because the latch has not finished its release, and ``shifter_dcd`` misses at ss_hot. The ``edge`` runs at the crossings wait for study:crossings. The ``startup`` bench, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V.
+     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx``, now with ``din`` through the level shifter (at most 22.1 ps, ``doc/edge.rst``). The level shifter is sized by a kit sweep at these four crossings, and on its extracted cell it flips a lone 1 ns pulse at each of them within 541 to 936 ps (``doc/shifter.rst``). At ss_hot and at the 125 °C crossings that bit comes out 171 to 282 ps short, because the latch has not finished its release, and ``shifter_dcd`` misses at ss_hot. The ``edge`` runs at the crossings wait for study:crossings. The ``startup`` bench of ``lvds_tx``, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V. The bias core alone already runs both its ramps there in the row ``ptat_startup_cold`` (``doc/ptat_bias.rst``).
    * - DR7
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium
@@ -58,7 +58,7 @@ Findings
      - In rppd, R1 to R3 need about 3,750 µm² of resistor body, more than the whole 60 µm × 60 µm cell. At 0.35 µA the cell draws 5.4 µW at ss_hot, over the specification's 5 µW stretch limit.
      - medium
      - R1 to R3 are drawn in rhigh. IPTAT is lowered and the bias power is budgeted at ss_hot.
-     - Not built yet, listed in ``signoff/pending`` as cell:ptat_bias and stretch:bias_power. R1 to R3 will be drawn in rhigh with nSD and EXTBlock added by the ``klayout.db`` step, and the sizing will set IPTAT to about 0.28 µA.
+     - R1 to R3 are 145 rhigh segments of 0.5 µm × 7.49 µm, with nSD and EXTBlock added by the ``klayout.db`` step, and ``ptat_bias`` measures 59.32 µm × 59.80 µm. The sizing sets IPTAT to 0.28 µA at tt, and the core needs no branch of its own for ``vbg``, so the cell draws three times IPTAT. The stretch row ``bias_power`` is met at all five corners, with 3.42 µW at ss_hot on the extracted cell (``doc/ptat_bias.rst``).
 
 Second review of the plan
 -------------------------
@@ -85,7 +85,7 @@ The rule adopted applies to the part that is not built yet.
      - The start-up row passes when the bias core never starts. A dead core leaves ``vptat`` near 0 V and VOS flat, which counts as settled to its own final value at once. The enable row has the same weakness.
      - high
      - The ``startup`` and ``enable`` rows must reach fixed targets within their time limit: ``vptat`` within 2 % of its running value at that corner, VOS within 1.125 to 1.375 V, and VOD within 250 to 450 mV.
-     - Not built yet, listed in ``signoff/pending`` as review:2.
+     - The start-up rows of ``ptat_bias`` (``ptat_startup`` and ``ptat_startup_cold``) time ``vptat`` against the operating point of the running cell, found apart from the ramp, and ``glaprim/checks/settle.py`` refuses a running value under 0.3 V. The planted fault ``ptat_r1_open``, a core that cannot leave zero current, fails ``ptat_startup`` (``doc/ptat_bias.rst``), and ``tests/test_settle.py`` holds a dead core to a failing figure. The ``startup`` and ``enable`` rows of ``lvds_tx`` wait for the cell placed in it and for the ``en`` pin, listed in ``signoff/pending`` as review:2.
    * - 3
      - At ss, -40 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the crossing study runs only the ``dc`` and ``edge`` benches with 5 ns bits. A level shifter of 1.5 ns passes there, although a lone 1 ns bit is lost.
      - medium
@@ -136,3 +136,8 @@ These faults were found by running the built transmitter, not by reading the pla
      - high
      - The top cell of ``lvds_tx`` labels every net that the start files set, the blocks' inner nets under their flat names, and none of the labels is a port.
      - ``doc/operating_point.rst`` (Layout faults). ``tests/test_transmitter.py`` checks that every net of both start files is labelled in the built top cell on metal of the label's layer. The CI run of commit d02f9b5 found all 10 ``dc`` operating points of its simulated faults by the direct iteration and caught all four faults.
+   * - IF4
+     - With a start-up pull-down of L = 1 µm, the 1 µs supply ramp of the extracted ``ptat_bias`` stopped with a time step too small at an npn13G2 of the array, just as the kick pulled the mirror's gate down, in up to five of its six decks as the integration method, step and tolerances were changed.
+     - medium
+     - The pull-down is 10 µm long, which softens the kick. The start-up of the 1 µs ramp still ends within 0.4 µs of the ramp at the five corners and 0.83 µs at ss and −40 °C.
+     - ``doc/ptat_bias.rst`` (Sizing). At L = 10 µm none of sixty runs stopped, five integration settings on the twelve decks of the start-up rows, and the rows ``ptat_startup`` and ``ptat_startup_cold`` run the ramp at every corner.

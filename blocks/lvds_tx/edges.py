@@ -1,10 +1,8 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from glaprim.checks.waveform import WaveformError, column, read
+from glaprim.checks.waveform import WaveformError, column, judge_file, read
 
 GATES = ["gp_outp", "gp_outn", "gn_outp", "gn_outn"]
 
@@ -109,19 +107,7 @@ def main(argv=None):
                                      description="P-to-N skew and overlaps of the switch gates")
     parser.add_argument("waveform", nargs="?", help="wrdata file (default: gates.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        path = Path(folder) / "gates.txt"
-    try:
-        print(report(edges(read(path))))
-    except WaveformError as error:
-        print(f"edges: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return judge_file("edges", args.waveform, "gates.txt", lambda path: report(edges(read(path))))
 
 
 if __name__ == "__main__":

@@ -6,14 +6,12 @@ from glaprim.primitives.diffpair import diffpair
 from glaprim.primitives.mirror import mirror
 from glaprim.primitives.mos_row import mos_row
 from glaprim.primitives.resistor_string import resistor_string
-from glaprim.route import via_row
+from glaprim.route import Straps, strap, tracks_of
 
 GAP = 2.5
 TRACK = 0.5
 TRACK_PITCH = 1.0
 STRAP = 0.4
-STRAP_PITCH = 1.0
-STRAP_STEP = 0.25
 TOP_ROW = ["mirror2", "mirror1", "bias_mirror", "pair"]
 BOTTOM_ROW = ["sink", "follower", "string", "gain", "load", "bias_string", "compensation"]
 
@@ -165,35 +163,6 @@ def place_row(cell, parts, names, top, upward):
     return placed
 
 
-class Straps:
-    """Vertical Metal3 straps from ports to their tracks, kept a pitch apart where they overlap."""
-
-    def __init__(self):
-        self.taken = []
-
-    def free(self, x, y0, y1):
-        for other, low, high in self.taken:
-            if abs(other - x) < STRAP_PITCH - 1e-9 and low < y1 + STRAP_PITCH and y0 < high + STRAP_PITCH:
-                return False
-        return True
-
-    def claim(self, rect, y_track, margin=0.4):
-        """The x of a new strap on the port rect, nearest its centre."""
-        centre = snap((rect.x0 + rect.x1) / 2)
-        low, high = rect.x0 + margin, rect.x1 - margin
-        if low > high:
-            low = high = centre
-        y0, y1 = min(rect.y0, y_track), max(rect.y1, y_track)
-        candidates = sorted({snap(min(max(centre + sign * k * STRAP_STEP, low), high))
-                             for k in range(int((high - low) / STRAP_STEP) + 2) for sign in (1, -1)},
-                            key=lambda x: abs(x - centre))
-        for x in candidates:
-            if self.free(x, y0, y1):
-                self.taken.append((x, y0, y1))
-                return x
-        raise RuntimeError(f"no room for a strap on {rect}")
-
-
 def drop_to_metal5(cell, port):
     """A TopVia1 under a TopMetal1 port and a Metal5 pad around it; returns the pad."""
     size = kit.rule("TV1_a") + 2 * kit.rule("TV1_c")
@@ -232,22 +201,11 @@ def lvds_ref(parameters):
             if port.layer == "metal6":
                 rect = drop_to_metal5(cell, port)
             x = straps.claim(rect, y, margin=0.4 if port.layer != "metal6" else 0.6)
-            yp = snap(rect.center[1])
-            if port.layer in ("metal5", "metal6"):
-                via_row(cell, x, x, yp, "metal3", "metal5")
-            elif port.layer != "metal3":
-                via_row(cell, x, x, yp, port.layer, "metal3")
-            cell.paint("metal3", Rect(x - STRAP / 2, min(yp, y), x + STRAP / 2, max(yp, y)))
-            via_row(cell, x, x, y, "metal3", "metal4")
+            strap(cell, x, snap(rect.center[1]), y, "metal5" if port.layer == "metal6" else port.layer, STRAP)
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
 
     # tracks, the pins labelled on theirs
-    for net, (x0, x1) in spans.items():
-        track = cell.paint("metal4", Rect(x0 - 0.5, tracks[net] - TRACK / 2, x1 + 0.5, tracks[net] + TRACK / 2))
-        if net in PORTS:
-            cell.add_port(net, "metal4", track)
-        else:
-            cell.add_probe(net, "metal4", track)
+    tracks_of(cell, spans, tracks, TRACK, PORTS, cell.add_probe)
     cell.port_order = PORTS
     return cell

@@ -5,9 +5,7 @@ from glaprim.primitives.mirror import mirror
 from glaprim.primitives.npn_array import npn_array
 from glaprim.primitives.resistor_string import resistor_string
 from glaprim.primitives.rows import via
-from glaprim.route import via_row
-
-from blocks.lvds_tx.reference import Straps
+from glaprim.route import NetStraps, strap, tracks_of
 
 GAP = 2.5
 # the channel and the resistor rows are packed closer, to keep the cell near 60 um square
@@ -88,33 +86,6 @@ def join_collector(cell, array):
     y = snap(base.y1 - 0.3)
     cell.paint("metal2", Rect(x_base - JUMP / 2, y, x_base + JUMP / 2, top + JUMP / 2))
     via(cell, x_base, y)
-
-
-class NetStraps(Straps):
-    """Straps that may run onto a strap of their own net, at its very x or a pitch away."""
-
-    def __init__(self):
-        super().__init__()
-        self.nets = []
-        self.net = None
-
-    def free(self, x, y0, y1):
-        others = [strap for strap, net in zip(self.taken, self.nets) if net != self.net or strap[0] != x]
-        kept, self.taken = self.taken, others
-        try:
-            return super().free(x, y0, y1)
-        finally:
-            self.taken = kept
-
-    def claim_for(self, net, rect, y_track):
-        self.net = net
-        x = self.claim(rect, y_track)
-        self.nets.append(net)
-        return x
-
-    def reserve(self, net, x, y0, y1):
-        self.taken.append((x, y0, y1))
-        self.nets.append(net)
 
 
 def diode(cell, instance):
@@ -232,27 +203,15 @@ def ptat_bias(parameters):
     ends = [(net, role, rings[role] if name == "ring" else instances[role].port(name))
             for net, roles in nets.items() for role, name in roles]
     for net, role, port in sorted(ends, key=lambda end: end[2].rect.width):
-        y = tracks[net]
-        rect = port.rect
-        yp = snap(rect.center[1])
         if (role, port.name) == ("array", "E1"):
             x = snap(emitter.x1 - 1.0)
-            via_row(cell, x, x, yp, "metal3", "metal4")
         else:
-            x = straps.claim_for(net, rect, y)
-            if port.layer != "metal3":
-                via_row(cell, x, x, yp, port.layer, "metal3")
-        cell.paint("metal3", Rect(x - STRAP / 2, min(yp, y), x + STRAP / 2, max(yp, y)))
-        via_row(cell, x, x, y, "metal3", "metal4")
+            x = straps.claim_for(net, port.rect, tracks[net])
+        strap(cell, x, snap(port.rect.center[1]), tracks[net], port.layer, STRAP)
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
 
     # tracks, the pins and the inner nets labelled on theirs
-    for net, (x0, x1) in spans.items():
-        track = cell.paint("metal4", Rect(x0 - 0.5, tracks[net] - TRACK / 2, x1 + 0.5, tracks[net] + TRACK / 2))
-        if net in PORTS:
-            cell.add_port(net, "metal4", track)
-        else:
-            cell.add_label(net, "metal4", track)
+    tracks_of(cell, spans, tracks, TRACK, PORTS, cell.add_label)
     cell.port_order = PORTS
     return cell

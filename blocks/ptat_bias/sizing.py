@@ -36,7 +36,8 @@ RATIO_RANGE = (4.0, 12.0)
 MIRROR = ("sg13_hv_pmos", 2.0, 2.0, 2)
 CASCODE = ("sg13_hv_pmos", 2.0, 1.0, 1)
 # The start-up pull-down is long to soften its kick. At 1 um the extracted cell's 1 us supply ramp
-# stopped at a time step too small in two of six decks, at 6 um in two of sixty, at 10 um in none.
+# stopped with a time step too small in up to five of its six decks as the integration settings
+# changed, at 6 um in two of sixty runs and at 10 um in none of sixty.
 START = ("sg13_hv_nmos", 0.5, 10.0, 1)
 RELEASE = ("sg13_hv_nmos", 0.5, 1.0, 1)
 # the kick capacitor is a PMOS gate from vdd to the start node, inverted while vdd outruns that node

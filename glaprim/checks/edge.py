@@ -1,11 +1,12 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+
+from glaprim.checks.waveform import judge_file
 
 WAVEFORM = "edge.txt"
 LEAD_IN = 2
@@ -198,19 +199,8 @@ def main(argv=None):
     parser.add_argument("--lead-in", type=int, default=LEAD_IN, help="din edges before the measured ones")
     parser.add_argument("--edges", type=int, default=EDGES, help="measured din edges")
     args = parser.parse_args(argv)
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("edge: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        path = Path(folder) / WAVEFORM
-    try:
-        print(report(measure(read(path), args.lead_in, args.edges)))
-    except EdgeError as error:
-        print(f"edge: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return judge_file("edge", args.waveform, WAVEFORM,
+                      lambda path: report(measure(read(path), args.lead_in, args.edges)), (EdgeError,))
 
 
 if __name__ == "__main__":

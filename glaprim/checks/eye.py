@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy
 
 from glaprim.checks import prbs
+from glaprim.checks.waveform import judge_file
 
 WAVEFORM = "eye.txt"
 # sampling phases and delay steps per UI
@@ -199,19 +199,7 @@ def main(argv=None):
                                      description="eye height, width, bit errors and supply current of the eye bench")
     parser.add_argument("waveform", nargs="?", help=f"wrdata file (default: {WAVEFORM} in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("eye: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        path = Path(folder) / WAVEFORM
-    try:
-        print(report(analyse(read(path))))
-    except WaveformError as error:
-        print(f"eye: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return judge_file("eye", args.waveform, WAVEFORM, lambda path: report(analyse(read(path))), (WaveformError,))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from glaprim.checks.waveform import WaveformError, read
+from glaprim.checks.waveform import WaveformError, judge_file, read
 
 WAVEFORM = "sweep.txt"
 
@@ -83,19 +81,7 @@ def main(argv=None):
                                      description="PTAT linearity against the end-point slope of a temperature sweep")
     parser.add_argument("sweep", nargs="?", help=f"wrdata file (default: {WAVEFORM} in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.sweep
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("linearity: no sweep given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        path = Path(folder) / WAVEFORM
-    try:
-        print(report(measure(read(path))))
-    except WaveformError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return judge_file("linearity", args.sweep, WAVEFORM, lambda path: report(measure(read(path))))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from glaprim.checks.waveform import WaveformError, column, read
+from glaprim.checks.waveform import WaveformError, column, judge_file, read
 
 BAND = 5e-3
 # settled VOS is the mean of the last stretch of the run, which must be flat to a small share of the peak
@@ -123,19 +121,7 @@ def main(argv=None):
                                      description="VOS overshoot and settling after a common-mode step")
     parser.add_argument("waveform", nargs="?", help="wrdata file (default: cmfb.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("overshoot: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        path = Path(folder) / "cmfb.txt"
-    try:
-        print(report(measure(read(path))))
-    except WaveformError as error:
-        print(f"overshoot: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return judge_file("overshoot", args.waveform, "cmfb.txt", lambda path: report(measure(read(path))))
 
 
 if __name__ == "__main__":

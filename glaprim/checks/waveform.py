@@ -1,4 +1,6 @@
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -35,3 +37,24 @@ def column(columns, name):
         if key in columns:
             return columns[key]
     raise WaveformError(f"the waveform has no column {name}")
+
+
+def judge_file(name, given, default, judge, errors=(WaveformError,)):
+    """Print what judge makes of a waveform file, the one given or default in $SIGNOFF_DIR.
+
+    Returns the exit status. With no file to read, or when judge raises one of errors,
+    it is 1, with a message on stderr and no figure."""
+    path = given
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print(f"{name}: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 1
+        path = Path(folder) / default
+    try:
+        text = judge(path)
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
