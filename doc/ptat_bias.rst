@@ -220,7 +220,7 @@ On a VOD near 350 mV the largest change is 1 mV, and the largest move of VOS is 
 Linearity
 ---------
 
-``ptat_linearity`` misses its 1 % stretch limit at every corner, by most at ff_cold. In every sweep the worst step is the last one, from 120 to 125 °C, where the slope of ``vptat`` has risen by 11 to 25 % over the end-point slope. The sizing's ideal core, in which every branch is fed the same current from a table over temperature, gives 4.05 % at tt from the npn13G2 model alone, so the metric cannot reach 1 % without a curvature correction. Most of the rest comes from Q2. Its collector sits at ``pc``, two PMOS gate voltages under ``vdd``, and its collector-base voltage grows from 0.80 V at −40 °C to 1.31 V at 125 °C at tt as VBE and the PMOS gate voltages fall, which raises its collector current against that of the diode-connected Q1. On a schematic of the core drawn for the study, lowering ``vdd`` to 2.8, 2.5 and 2.3 V lowered that voltage and gave 9.6, 8.0 and 7.8 % against 19.4 % at 3.3 V. An NMOS cascode under Q2 that would hold its collector near its base, with its gate on ``vbg`` or on taps 50 and 45 of R2, lost the operating point of the sweep at tt and ff_cold and found the zero-current state at ss_hot, and was not kept. Those gates lie below ``b`` plus the cascode's gate voltage at −40 °C, so the cascode pulled Q2 into saturation there. A gate one NMOS gate voltage above ``b`` would need a diode-connected NMOS in the branch of Q1, which would raise ``vbg`` by that voltage and move the input of the reference chain's opamp, sized for about 1.02 V. ``signoff/pending`` lists the row as stretch:ptat_linearity.
+``ptat_linearity`` misses its 1 % stretch limit at every corner, by most at ff_cold. In every sweep the worst step is the last one, from 120 to 125 °C, where the slope of ``vptat`` has risen by 11 to 25 % over the end-point slope. The sizing's ideal core, in which every branch is fed the same current from a table over temperature, gives 4.05 % at tt from the npn13G2 model alone, so the metric cannot reach 1 % without a curvature correction. Most of the rest comes from Q2. Its collector sits at ``pc``, two PMOS gate voltages under ``vdd``, and its collector-base voltage grows from 0.80 V at −40 °C to 1.31 V at 125 °C at tt as VBE and the PMOS gate voltages fall, which raises its collector current against that of the diode-connected Q1. On a schematic of the core drawn for the study, lowering ``vdd`` to 2.8, 2.5 and 2.3 V lowered that voltage and gave 9.6, 8.0 and 7.8 % against 19.4 % at 3.3 V. An NMOS cascode under Q2 that would hold its collector near its base, with its gate on ``vbg`` or on taps 50 and 45 of R2, lost the operating point of the sweep at tt and ff_cold and found the zero-current state at ss_hot, and was not kept. By hand, even ``vbg`` lies only IPTAT × R2 = 0.30 V above ``b`` at −40 °C, less than the cascode's gate voltage of about 0.6 V, so such a cascode puts Q2's collector under its base there. The runs did not show at which point of the sweep the operating point was lost. A gate one NMOS gate voltage above ``b`` would need a diode-connected NMOS in the branch of Q1, which would raise ``vbg`` by that voltage and move the input of the reference chain's opamp, sized for about 1.02 V. ``signoff/pending`` lists the row as stretch:ptat_linearity.
 
 Start-up without the kick
 -------------------------
