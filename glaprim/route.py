@@ -120,7 +120,7 @@ class NetStraps(Straps):
         self.net = None
 
     def free(self, x, y0, y1):
-        others = [strap for strap, net in zip(self.taken, self.nets) if net != self.net or strap[0] != x]
+        others = [held for held, net in zip(self.taken, self.nets) if net != self.net or held[0] != x]
         kept, self.taken = self.taken, others
         try:
             return super().free(x, y0, y1)

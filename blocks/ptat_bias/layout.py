@@ -20,7 +20,8 @@ JUMP_ABOVE = 0.6
 TEMPLATE = "blocks/ptat_bias/ptat_bias.spice.j2"
 PORTS = ["vbg", "vptat", "vdd", "vss"]
 # rows of the column beside the array, lowest first, and the two resistor rows below the channel;
-# the devices of a row after the mirror share one tap ring, which is the port "ring" of the row
+# the bare devices of a row share one tap ring, which is the port "ring" of the row, and the mirror
+# brings its own
 COLUMN = [["release", "start"], ["cascode_reference", "cascode_bandgap", "cascode_ptat", "kick"], ["mirror"]]
 RING_KIND = {"release": "p", "cascode_reference": "n"}
 RESISTOR_ROWS = [["r2", "r1"], ["r3"]]
@@ -147,7 +148,8 @@ def place_column_row(cell, cells, names, left, bottom):
 
 
 def ptat_bias(parameters):
-    """The bias and temperature cell: the array and the MOS column above a channel of Metal4 tracks, the resistors below."""
+    """The bias and temperature cell, with the array and the MOS column above a channel of Metal4 tracks
+    and the resistors below it."""
     found = parts(parameters)
     cell = Cell("ptat_bias", TEMPLATE, template_values(parameters, found))
     cells = dict(found)
