@@ -85,7 +85,7 @@ The rule adopted applies to the part that is not built yet.
      - The start-up row passes when the bias core never starts. A dead core leaves ``vptat`` near 0 V and VOS flat, which counts as settled to its own final value at once. The enable row has the same weakness.
      - high
      - The ``startup`` and ``enable`` rows must reach fixed targets within their time limit: ``vptat`` within 2 % of its running value at that corner, VOS within 1.125 to 1.375 V, and VOD within 250 to 450 mV.
-     - The start-up rows of ``ptat_bias`` (``ptat_startup`` and ``ptat_startup_cold``) time ``vptat`` against the operating point of the running cell, found apart from the ramp, and ``glaprim/checks/settle.py`` refuses a running value under 0.3 V. The planted fault ``ptat_r1_open``, a core that cannot leave zero current, fails ``ptat_startup`` (``doc/ptat_bias.rst``), and ``tests/test_settle.py`` holds a dead core to a failing figure. The ``startup`` and ``enable`` rows of ``lvds_tx`` wait for the cell placed in it and for the ``en`` pin, listed in ``signoff/pending`` as review:2.
+     - The start-up rows of ``ptat_bias`` (``ptat_startup`` and ``ptat_startup_cold``) time ``vptat`` against the operating point of the running cell, found apart from the ramp, and ``glaprim/checks/settle.py`` gives a run whose running ``vptat`` lies under 0.3 V the whole run after the ramp as its figure. The planted fault ``ptat_r1_open``, a core that cannot leave zero current, fails ``ptat_startup`` (``doc/ptat_bias.rst``), and ``tests/test_settle.py`` holds a dead core to a failing figure. The ``startup`` and ``enable`` rows of ``lvds_tx`` wait for the cell placed in it and for the ``en`` pin, listed in ``signoff/pending`` as review:2.
    * - 3
      - At ss, -40 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the crossing study runs only the ``dc`` and ``edge`` benches with 5 ns bits. A level shifter of 1.5 ns passes there, although a lone 1 ns bit is lost.
      - medium
@@ -141,3 +141,8 @@ These faults were found by running the built transmitter, not by reading the pla
      - medium
      - The pull-down is 10 µm long, which softens the kick. The start-up of the 1 µs ramp still ends within 0.4 µs of the ramp at the five corners and 0.83 µs at ss and −40 °C.
      - ``doc/ptat_bias.rst`` (Sizing). At L = 10 µm none of sixty runs stopped, five integration settings on the twelve decks of the start-up rows, and the rows ``ptat_startup`` and ``ptat_startup_cold`` run the ramp at every corner.
+   * - IF5
+     - The CI run of commit 59a65d5 failed in the fault ``ptat_r1_open``. Its dead core put the running ``vptat`` of the operating point near 0.1 mV, the settle check exited with an error, and ``ptat_startup`` had no value at any corner. ``signoff`` counts a fault as caught only where a row goes from pass to fail, and a row without a value does neither.
+     - high
+     - A running value under the 0.3 V floor gives the whole run after the ramp, 200 µs, as the figure, with a note on stderr, as for a core that never settles. Neither can read as settled.
+     - ``tests/test_settle.py`` holds operating points of 1 µV and 0.299 V to the whole run and one of 0.301 V to its own settling. ``signoff sim`` of the start-up bench on the faulted cell reads 200 µs at every corner.

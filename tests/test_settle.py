@@ -88,12 +88,22 @@ def test_the_last_exit_counts_on_either_side(tmp_path, capsys, excursions):
     assert figures["settle_us"][0] == pytest.approx((entry - RAMP) * 1e6, abs=1e-6)
 
 
-def test_dead_core_with_a_dead_operating_point_fails(tmp_path, capsys):
-    bench(tmp_path, lambda t: 1e-6, running=1e-6)
-    assert settle.main(["--least", "0.3", str(tmp_path)]) == 1
+@pytest.mark.parametrize("running", [1e-6, 0.299])
+def test_an_operating_point_under_the_floor_never_settles(tmp_path, capsys, running):
+    # a dead core settles to a dead operating point at once, so such a target must not be used
+    bench(tmp_path, lambda t: running, running=running)
+    assert settle.main(["--least", "0.3", str(tmp_path)]) == 0
     captured = capsys.readouterr()
-    assert captured.out == ""
+    figures = sim.figures(captured.out, FIGURES)
+    assert figures["settled"][0] == 0
+    assert figures["settle_us"][0] == pytest.approx((STOP - RAMP) * 1e6, abs=1e-6)
     assert "floor" in captured.err
+
+
+def test_an_operating_point_just_over_the_floor_is_the_target(tmp_path, capsys):
+    figures = run(bench(tmp_path, lambda t: 0.301, running=0.301), capsys)
+    assert figures["settled"][0] == 1
+    assert figures["settle_us"][0] == 0
 
 
 def test_dead_core_with_a_running_operating_point_does_not_settle(tmp_path, capsys):

@@ -88,12 +88,14 @@ def startup(time, vptat, vdd, running):
 def measure(folder, least):
     folder = Path(folder)
     running = running_value(folder / RUNNING)
-    if running < least:
-        raise WaveformError(f"the running vptat of {running:.6f} V is under the {least:g} V floor; "
-                            f"the operating point may have found the dead state")
     columns = read(folder / STARTUP)
     time = columns[next(iter(columns))]
-    return startup(time, ending(columns, VPTAT), ending(columns, VDD), running)
+    result = startup(time, ending(columns, VPTAT), ending(columns, VDD), running)
+    # A running value under the floor means that the operating point found no running core, and a
+    # dead transient would settle to it at once; the whole run after the ramp is the figure instead.
+    if running < least:
+        return Startup(running, result.ramp_end, time[-1], False)
+    return result
 
 
 def report(result):
@@ -135,10 +137,15 @@ def main(argv=None):
         print("settle: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        print(report(measure(folder, args.least)))
+        result = measure(folder, args.least)
     except WaveformError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
+    if result.running < args.least:
+        print(f"settle: the running vptat of {result.running:.6f} V is under the {args.least:g} V floor, so the "
+              f"operating point found no running core and the whole run after the ramp is the figure",
+              file=sys.stderr)
+    print(report(result))
     return 0
 
 
