@@ -68,7 +68,7 @@ Layout
 
 The cell measures 59.32 µm × 59.80 µm. The array with its p+ ring sits at the upper left. Beside it a column holds, from the bottom, ``release`` and ``start`` in one p+ ring, the three cascodes and ``kick`` in one n-well ring on ``vdd``, and the mirror in its own ring. Below them runs a channel of Metal4 tracks, one a net, and under the channel lie two rows of resistor strings, R2 and R1 above R3. Every port reaches its track on a Metal3 strap. The collector of Q1 joins the base spine of the array over the top of its ring on Metal2, the cascode reference is tied as a diode on Metal2, and the sources of ``start``, ``release``, ``kick`` and the mirror reach their rings on Metal1. Pins are labelled on their tracks, and the inner nets ``pg``, ``pc``, ``n1``, ``n3``, ``x``, ``b`` and ``e2`` are labelled on theirs, so that the benches' node sets find them in the extracted netlist.
 
-The cell is clean in the kit's DRC deck, LVS (179 devices) and extraction (289.8 fF of wiring) in ``signoff run signoff/lvds_tx.toml --only drc,lvs,pex`` on commit 6ba2bbc, and every device is inside a closed ring by ``glaprim.checks.rings``.
+The cell is clean in the kit's DRC deck, LVS (179 devices and 4 ports) and extraction (290.9 fF of wiring) in the two-core CI run of commit 59a65d5, and ``glaprim.checks.rings`` finds every device inside a closed ring.
 
 Testbenches
 -----------
@@ -106,7 +106,7 @@ The planted fault ``tests/faults/ptat_r1_open.patch`` leaves out the strap from 
 Results
 -------
 
-The figures are those of ``signoff sim signoff/lvds_tx.toml ptat`` and ``signoff sim signoff/lvds_tx.toml ptat_startup`` on the extracted cell of commit 6ba2bbc.
+The figures are those of the two-core CI run of commit 59a65d5 on the extracted cell. ``signoff sim`` of the same layout with another extraction gave the same figures to the digits shown, except ``settle_us`` at ff_cold, 0.328 µs (repeat:extraction in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -124,11 +124,11 @@ The figures are those of ``signoff sim signoff/lvds_tx.toml ptat`` and ``signoff
      - 2.782
      - 2.773
    * - ``vbg_corner_v`` (V)
-     - 1.0248
-     - 1.0263
-     - 1.0278
-     - 1.0255
-     - 1.0242
+     - 1.02479
+     - 1.02629
+     - 1.02783
+     - 1.02553
+     - 1.02421
    * - ``vbg_v`` at 27 °C (V)
      - 1.0248
      - 1.0238
@@ -156,7 +156,7 @@ The figures are those of ``signoff sim signoff/lvds_tx.toml ptat`` and ``signoff
    * - ``settle_us``, 1 µs ramp (µs)
      - 0.378
      - 0.362
-     - 0.328
+     - 0.291
      - 0.377
      - 0.379
    * - ``delay_us``, 1 ms ramp (µs)
@@ -171,7 +171,7 @@ The 1 ms ramps settle before the supply reaches its final value, when ``vdd`` is
 Hand checks
 -----------
 
-At tt and 27 °C, nf = 1.018 from the kit's npn13G2 model gives nf VT ln 8 = 54.75 mV, and R1, simulated as eight segments at the core's 55.17 mV, is 196.59 kΩ. The hand IPTAT is therefore 278.5 nA. The extracted cell draws 0.8415 µA, or 280.5 nA for each of its three branches, 0.71 % over the hand figure. ΔVBE across R1 is 55.17 mV, and the 0.77 % above nf VT ln 8 is about the reverse Early term of ``doc/npn_array.rst`` with the Early effect of Q2's collector at 0.8 to 1.3 V. R3 at 0.55 V is 1965.9 kΩ, so IPTAT × R3 is 0.5514 V against the 0.5517 V of ``vptat`` (0.06 %). ``tests/test_ptat_bias.py`` repeats both checks on the schematic, where the current is 0.80 % over the hand figure and ``vptat`` equals IPTAT × R3 to 0.01 %, and holds each to 3 %.
+At tt and 27 °C, nf = 1.018 from the kit's npn13G2 model gives nf VT ln 8 = 54.75 mV, and R1, simulated as eight segments at the core's 55.17 mV, is 196.59 kΩ. The hand IPTAT is therefore 278.5 nA. The extracted cell draws 0.8415 µA, or 280.5 nA for each of its three branches, 0.71 % over the hand figure. ΔVBE across R1 is 55.17 mV, 0.77 % above nf VT ln 8. The reverse Early term of ``doc/npn_array.rst`` gives +0.57 % of it by that page's formula, and the remaining 0.2 % was not traced. R3 at 0.55 V is 1965.9 kΩ, so IPTAT × R3 is 0.5514 V against the 0.5517 V of ``vptat`` (0.06 %). ``tests/test_ptat_bias.py`` repeats both checks on the schematic, where the current is 0.80 % over the hand figure and ``vptat`` equals IPTAT × R3 to 0.01 %, and holds each to 3 %.
 
 The reference chain was sized for the ``vbg`` of this sizing at each corner. The cell's ``vbg`` at the corner's own temperature differs by little, and the difference moves VOD in proportion to ``vbg`` (Iset = ``vbg`` / Rset) and VOS through ``vcm_ref`` = ``vbg`` × 11 / 9.
 
@@ -186,32 +186,32 @@ The reference chain was sized for the ``vbg`` of this sizing at each corner. The
      - VOS
    * - tt
      - 1.02382
-     - 1.0248
-     - +0.96 mV (+0.09 %)
+     - 1.02479
+     - +0.97 mV (+0.09 %)
      - +0.09 %
      - +1.2 mV
    * - ss_hot
      - 1.02759
-     - 1.0263
-     - −1.29 mV (−0.13 %)
+     - 1.02629
+     - −1.30 mV (−0.13 %)
      - −0.13 %
      - −1.6 mV
    * - ff_cold
      - 1.02486
-     - 1.0278
-     - +2.94 mV (+0.29 %)
+     - 1.02783
+     - +2.97 mV (+0.29 %)
      - +0.29 %
      - +3.6 mV
    * - sf
      - 1.02382
-     - 1.0255
-     - +1.68 mV (+0.16 %)
-     - +0.16 %
+     - 1.02553
+     - +1.71 mV (+0.17 %)
+     - +0.17 %
      - +2.1 mV
    * - fs
      - 1.02382
-     - 1.0242
-     - +0.38 mV (+0.04 %)
+     - 1.02421
+     - +0.39 mV (+0.04 %)
      - +0.04 %
      - +0.5 mV
 
