@@ -75,7 +75,7 @@ Testbenches
 
 ``blocks/ptat_bias/benches/ptat.sp`` finds the operating point at the corner and prints ``power_uw`` and ``vbg_corner_v``. At 27 °C it prints ``vbg_v``, ``vptat_v``, the supply current and ΔVBE across R1, and then it sweeps the temperature from −40 to 125 °C in 5 °C steps. ``glaprim/checks/linearity.py`` reads the sweep and prints ``linearity_pct``, the largest deviation of a 5 °C step's slope of ``vptat`` from the end-point slope, whatever its sign and place. The sweep is solved to a relative tolerance of 1e-6, since each step moves ``vptat`` by about 10 mV.
 
-``blocks/ptat_bias/benches/startup.sp`` first finds the operating point of the running cell at the corner's supply, apart from the ramp, and writes ``vptat`` there. A transient then ramps ``vdd`` from 0 V in ``ramp`` (1 µs or 1 ms) from every node at 0 V. ``glaprim/checks/settle.py`` prints ``settle_us``, the time from the end of the ramp until ``vptat`` enters the band of ±2 % about its running value for the last time, and ``delay_us``, the same time from the start of the ramp. A core that is outside the band at the end of the run gets the whole run after the ramp, 200 µs, as its figure, which fails the rows. So does a run whose running value lies under 0.3 V, because then the operating point found no running core, and a dead transient would settle to that target at once. Both benches find their operating points from node sets near the running state, because the core also has a zero-current one.
+``blocks/ptat_bias/benches/startup.sp`` first finds the operating point of the running cell at the corner's supply, apart from the ramp, and writes ``vptat`` there. A transient then ramps ``vdd`` from 0 V in ``ramp`` (1 µs or 1 ms) from every node at 0 V. ``glaprim/checks/settle.py`` prints ``settle_us``, the time from the end of the ramp until ``vptat`` enters the band of ±2 % about its running value for the last time, and ``delay_us``, the same time from the start of the ramp. A core that is outside the band at the end of the run gets the whole run after the ramp, 200 µs, as its figure, which fails the rows. So does a run whose running value lies under 0.3 V, because then the operating point found no running core, and a dead transient would settle to that target at once. A waveform whose ``vdd`` sits at its final value from the first point, or reaches it only at the last, has no ramp to time from, and the check fails. Both benches find their operating points from node sets near the running state, because the core also has a zero-current one.
 
 Rows in ``signoff/lvds_tx.toml`` hold the cell at every corner:
 

@@ -148,6 +148,10 @@ def spoil(folder, kind):
         startup.write_text("\n".join(lines) + "\n")
     elif kind == "rising":
         bench(folder, first_order(RAMP), stop=RAMP)
+    elif kind in ("flat", "unpowered"):
+        supply = VDD if kind == "flat" else 0.0
+        startup.write_text("\n".join(lines[:1] + [" ".join(line.split()[:2] + [f"{supply:.9e}"])
+                                                  for line in lines[1:]]) + "\n")
     elif kind == "no vdd":
         startup.write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
 
@@ -161,6 +165,8 @@ def spoil(folder, kind):
     ("abc", ["--least", "0.3"], "is no number"),
     ("time", ["--least", "0.3"], "time does not rise"),
     ("rising", ["--least", "0.3"], "only at the end"),
+    ("flat", ["--least", "0.3"], "has no ramp"),
+    ("unpowered", ["--least", "0.3"], "has no ramp"),
     ("no vdd", ["--least", "0.3"], "ending in vdd)"),
     (None, [], "--least"),
 ])

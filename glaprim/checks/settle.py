@@ -64,6 +64,8 @@ def startup(time, vptat, vdd, running):
     ramp = next(k for k in range(len(time)) if abs(vdd[k] - vdd[last]) <= SUPPLY_TOLERANCE)
     if ramp == last:
         raise WaveformError(f"vdd reaches its final {vdd[last]:.6f} V only at the end of the run")
+    if ramp == 0:
+        raise WaveformError(f"vdd is at its final {vdd[last]:.6f} V from the first point, so it has no ramp")
 
     band = BAND * abs(running)
     deviation = [value - running for value in vptat]
