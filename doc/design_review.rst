@@ -139,10 +139,15 @@ These faults were found by running the built transmitter, not by reading the pla
    * - IF4
      - With a start-up pull-down of L = 1 µm, the 1 µs supply ramp of the extracted ``ptat_bias`` stopped with a time step too small at an npn13G2 of the array, just as the kick pulled the mirror's gate down, in up to five of its six decks as the integration method, step and tolerances were changed.
      - medium
-     - The pull-down is 10 µm long, which softens the kick. The start-up of the 1 µs ramp still ends within 0.4 µs of the ramp at the five corners and 0.83 µs at ss and −40 °C.
+     - The pull-down is 10 µm long, which softens the kick. The start-up of the 1 µs ramp still ends within 0.4 µs of the ramp at the five corners and 0.70 µs at ss and −40 °C (with the Gear bench of IF6).
      - ``doc/ptat_bias.rst`` (Sizing). At L = 10 µm none of sixty runs stopped, five integration settings on the twelve decks of the start-up rows, and the rows ``ptat_startup`` and ``ptat_startup_cold`` run the ramp at every corner.
    * - IF5
      - The CI run of commit 59a65d5 failed in the fault ``ptat_r1_open``. Its dead core put the running ``vptat`` of the operating point near 0.1 mV, the settle check exited with an error, and ``ptat_startup`` had no value at any corner. ``signoff`` counts a fault as caught only where a row goes from pass to fail, and a row without a value does neither.
      - high
      - A running value under the 0.3 V floor gives the whole run after the ramp, 200 µs, as the figure, with a note on stderr, as for a core that never settles. Neither can read as settled.
      - ``tests/test_settle.py`` holds operating points of 1 µV and 0.299 V to the whole run and one of 0.301 V to its own settling. ``signoff sim`` of the start-up bench on the faulted cell reads 200 µs at every corner.
+   * - IF6
+     - The CI run of commit 373a0fb failed in ``ptat_startup``. Its 1 µs ramp at ff_cold stopped with a time step too small at an npn13G2 of the array, whose temperature limiting function received NaN, so the row had no value there, and the fault ``ptat_r1_open`` was not caught because the row failed without it too. The start-up bench used the trapezoidal rule with steps of at most 0.2 µs, and none of the sixty runs of IF4, on the decks of another extraction, had stopped with it.
+     - high
+     - The start-up bench integrates with Gear, with steps of at most a hundredth of the ramp and a step argument of 0.1 µs.
+     - ``doc/ptat_bias.rst`` (Testbenches). On one extraction, with the ramp moved from 0.7 to 1.3 µs in the six 1 µs cases, the trapezoidal rule stopped in 2 of 30 runs and the new bench in none, and the new bench ran the 1 ms cases at 0.7, 1 and 1.3 ms without a stop. It reads ``settle_us`` within 0.6 % of a Gear run at 2 ns steps at the five corners and 2.1 % over it at ss and −40 °C, where the trapezoidal rule read 0.830 µs against 0.684 µs. ``signoff sim`` of the new bench on the faulted cell reads 200 µs at every corner.

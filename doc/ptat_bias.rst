@@ -61,7 +61,7 @@ R1 and the ratio R2 / R1 come from kit simulations at tt, as ``doc/reference.rst
      - ``sg13_hv_nmos``
      - W = 0.5 µm, L = 1 µm
 
-``start`` is long to soften the kick. With L = 1 µm the 1 µs supply ramp of the extracted cell stopped with a time step too small in up to five of its six decks, as the integration method, step and tolerances were changed. With L = 6 µm two of sixty such runs stopped, and with L = 10 µm none of sixty (five integration settings on the twelve decks of the start-up rows).
+``start`` is long to soften the kick. With L = 1 µm the 1 µs supply ramp of the extracted cell stopped with a time step too small in up to five of its six decks, as the integration method, step and tolerances were changed. With L = 6 µm two of sixty such runs stopped, and with L = 10 µm none of sixty (five integration settings on the twelve decks of the start-up rows). The CI run of commit 373a0fb still stopped once at L = 10 µm, at ff_cold with the trapezoidal rule, and the start-up bench now integrates with Gear (Testbenches).
 
 Layout
 ------
@@ -76,6 +76,42 @@ Testbenches
 ``blocks/ptat_bias/benches/ptat.sp`` finds the operating point at the corner and prints ``power_uw`` and ``vbg_corner_v``. At 27 °C it prints ``vbg_v``, ``vptat_v``, the supply current and ΔVBE across R1, and then it sweeps the temperature from −40 to 125 °C in 5 °C steps. ``glaprim/checks/linearity.py`` reads the sweep and prints ``linearity_pct``, the largest deviation of a 5 °C step's slope of ``vptat`` from the end-point slope, whatever its sign and place. The sweep is solved to a relative tolerance of 1e-6, since each step moves ``vptat`` by about 10 mV.
 
 ``blocks/ptat_bias/benches/startup.sp`` first finds the operating point of the running cell at the corner's supply, apart from the ramp, and writes ``vptat`` there. A transient then ramps ``vdd`` from 0 V in ``ramp`` (1 µs or 1 ms) from every node at 0 V. ``glaprim/checks/settle.py`` prints ``settle_us``, the time from the end of the ramp until ``vptat`` enters the band of ±2 % about its running value for the last time, and ``delay_us``, the same time from the start of the ramp. A core that is outside the band at the end of the run gets the whole run after the ramp, 200 µs, as its figure, which fails the rows. So does a run whose running value lies under 0.3 V, because then the operating point found no running core, and a dead transient would settle to that target at once. A waveform whose ``vdd`` sits at its final value from the first point, or reaches it only at the last, has no ramp to time from, and the check fails. Both benches find their operating points from node sets near the running state, because the core also has a zero-current one.
+
+The start-up transient integrates with Gear, with steps of at most a hundredth of the ramp. Its step argument, from which ngspice takes its first step, stays at 0.1 µs, because a hundredth of a 1 ms ramp did not converge at the first time point. It used the trapezoidal rule with steps of at most 0.2 µs until the CI run of commit 373a0fb stopped at ff_cold with a time step too small at an npn13G2 of the array (IF6 in ``doc/design_review.rst``). On the decks of one extraction of the layout of commit 373a0fb, with the ramp set to 0.7, 0.85, 1, 1.15 and 1.3 µs in each of the six 1 µs cases, the trapezoidal rule stopped in 2 of 30 runs and Gear in none of 30, and none of the 18 Gear runs of the 1 ms cases, with ramps of 0.7, 1 and 1.3 ms, stopped. The table compares the 1 µs figures with a Gear run at 2 ns steps on the same decks. With six runs side by side on six cores, each run of a 1 µs ramp took 25 to 28 s and each of a 1 ms ramp 0.6 to 1.5 s, where the trapezoidal runs of the 1 µs ramps took about 2 s. The 1 ms ramps took up to 9.2 s with the trapezoidal rule in the two-core CI run of commit 59a65d5 (``doc/flow.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - Gear, 2 ns (µs)
+     - bench, Gear (µs)
+     - trapezoidal, 0.2 µs (µs)
+   * - tt
+     - 0.3765
+     - 0.3747
+     - 0.3783
+   * - ss_hot
+     - 0.3678
+     - 0.3665
+     - 0.3618
+   * - ff_cold
+     - 0.3427
+     - 0.3408
+     - 0.3276
+   * - sf
+     - 0.3774
+     - 0.3757
+     - 0.3772
+   * - fs
+     - 0.3750
+     - 0.3731
+     - 0.3786
+   * - ss_hot, −40 °C
+     - 0.6838
+     - 0.6979
+     - 0.8305
+
+The bench reads at most 0.6 % under the finer run at the five corners and 2.1 % over it at ss and −40 °C. At that case the trapezoidal rule read 0.25 to 0.99 µs as the ramp went from 0.7 to 1.3 µs, where Gear fell steadily from 0.77 to 0.61 µs. The ``delay_us`` of the 1 ms ramps agrees with the trapezoidal runs within 1.2 µs.
 
 Rows in ``signoff/lvds_tx.toml`` hold the cell at every corner:
 
@@ -106,7 +142,7 @@ The planted fault ``tests/faults/ptat_r1_open.patch`` leaves out the strap from 
 Results
 -------
 
-The figures are those of the two-core CI run of commit 59a65d5 on the extracted cell. ``signoff sim`` of the same layout with another extraction gave the same figures to the digits shown, except ``settle_us`` at ff_cold, 0.328 µs (repeat:extraction in ``signoff/pending``).
+The figures are those of the two-core CI run of commit 59a65d5 on the extracted cell, except the start-up rows. Those come from ``signoff sim signoff/lvds_tx.toml ptat_startup`` of the Gear bench on the same layout, extracted again on this machine. With the trapezoidal bench that extraction gave the start-up figures of the CI run to the digits shown, except ``settle_us`` at ff_cold, 0.328 µs against 0.291 µs (repeat:extraction in ``signoff/pending``). An earlier ``signoff sim`` of the same layout gave the other figures of the CI run to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -154,19 +190,19 @@ The figures are those of the two-core CI run of commit 59a65d5 on the extracted 
      - 18.95
      - 15.52
    * - ``settle_us``, 1 µs ramp (µs)
-     - 0.378
-     - 0.362
-     - 0.291
-     - 0.377
-     - 0.379
+     - 0.375
+     - 0.367
+     - 0.341
+     - 0.376
+     - 0.373
    * - ``delay_us``, 1 ms ramp (µs)
      - 565
      - 615
-     - 509
-     - 546
+     - 510
+     - 547
      - 585
 
-The 1 ms ramps settle before the supply reaches its final value, when ``vdd`` is 1.8 to 1.9 V, so ``settle_us`` is 0 for all of them. At ss_hot with −40 °C the 1 µs ramp settles 0.830 µs after its end and the 1 ms ramp 677 µs after its start, at 2.03 V. Every row but ``ptat_linearity`` is met.
+The 1 ms ramps settle before the supply reaches its final value, when ``vdd`` is 1.8 to 1.9 V, so ``settle_us`` is 0 for all of them. At ss_hot with −40 °C the 1 µs ramp settles 0.698 µs after its end and the 1 ms ramp 677 µs after its start, at 2.03 V. Every row but ``ptat_linearity`` is met.
 
 Hand checks
 -----------

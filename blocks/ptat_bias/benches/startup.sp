@@ -1,6 +1,7 @@
 bias and temperature cell: vptat after a vdd ramp from 0 V, against the operating point of the running cell
 .param ramp=1u
 .csparam stop={ramp + 200u}
+.csparam step={ramp/100}
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xdut vbg vptat vdd 0 ptat_bias
 
@@ -10,6 +11,9 @@ xdut vbg vptat vdd 0 ptat_bias
 + v(xdut.e2)=0.055 v(xdut.x)=0
 * KLU, because the default sparse solver took 18 s against 8.5 s with KLU for the 1 ms ramp at tt
 .options klu
+* Gear, because trapezoidal steps stopped 2 of 30 runs with a time step too small at an npn of the
+* array, and read the settling at ss and -40 C as 0.83 us where Gear at 2 ns steps reads 0.68 us
+.options method=gear
 
 .control
 set num_threads=1
@@ -17,7 +21,9 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata running.txt v(vptat)
-tran 0.1u $&stop 0 0.2u uic
+* steps of at most ramp/100 read the settling within 2.1 % of a run at 2 ns steps; the step
+* argument stays at 0.1 us, because ramp/100 for the 1 ms ramp did not converge at the first point
+tran 0.1u $&stop 0 $&step uic
 wrdata startup.txt v(vptat) v(vdd)
 .endc
 .end
