@@ -147,7 +147,7 @@ These faults were found by running the built transmitter, not by reading the pla
      - A running value under the 0.3 V floor gives the whole run after the ramp, 200 µs, as the figure, with a note on stderr, as for a core that never settles. Neither can read as settled.
      - ``tests/test_settle.py`` holds operating points of 1 µV and 0.299 V to the whole run and one of 0.301 V to its own settling. ``signoff sim`` of the start-up bench on the faulted cell reads 200 µs at every corner.
    * - IF6
-     - The CI run of commit 373a0fb failed in ``ptat_startup``. Its 1 µs ramp at ff_cold stopped with a time step too small at an npn13G2 of the array, whose temperature limiting function received NaN, so the row had no value there, and the fault ``ptat_r1_open`` was not caught because the row failed without it too. The start-up bench used the trapezoidal rule with steps of at most 0.2 µs, and none of the sixty runs of IF4, on the decks of another extraction, had stopped with it.
+     - The CI run of commit 373a0fb failed in ``ptat_startup``. Its 1 µs ramp at ff_cold stopped with a time step too small at an npn13G2 of the array, so the row had no value there, and the fault ``ptat_r1_open`` was not caught because the row failed without it too. The start-up bench used the trapezoidal rule with steps of at most 0.2 µs, and none of the sixty runs of IF4, on the decks of another extraction, had stopped with it. The CI run of commit 78f3d15, with Gear at steps of a hundredth of the ramp, failed the same way in the 1 ms ramp at sf, at 388 µs, as the core started.
      - high
-     - The start-up bench integrates with Gear, with steps of at most a hundredth of the ramp and a step argument of 0.1 µs.
-     - ``doc/ptat_bias.rst`` (Testbenches). On one extraction, with the ramp moved from 0.7 to 1.3 µs in the six 1 µs cases, the trapezoidal rule stopped in 2 of 30 runs and the new bench in none, and the new bench ran the 1 ms cases at 0.7, 1 and 1.3 ms without a stop. It reads ``settle_us`` within 0.6 % of a Gear run at 2 ns steps at the five corners and 2.1 % over it at ss and −40 °C, where the trapezoidal rule read 0.830 µs against 0.684 µs. ``signoff sim`` of the new bench on the faulted cell reads 200 µs at every corner.
+     - The start-up bench integrates with Gear, with steps of at most a hundredth of the ramp and at most 1 µs, and a step argument of 0.1 µs.
+     - ``doc/ptat_bias.rst`` (Testbenches). On two extractions, with the ramp moved from half to one and a half times its value in the six cases of the rows, the bench stopped in none of 132 runs of each ramp, where steps of 10 µs stopped 10 of the 132 runs of 1 ms ramps. On one extraction the trapezoidal rule stopped in 2 of 30 runs of 1 µs ramps. The bench reads ``settle_us`` within 0.6 % of a Gear run at 2 ns steps at the five corners and 2.1 % over it at ss and −40 °C, where the trapezoidal rule read 0.830 µs against 0.684 µs. ``signoff sim`` of the bench on the faulted cell reads 200 µs at every corner.

@@ -77,7 +77,9 @@ Testbenches
 
 ``blocks/ptat_bias/benches/startup.sp`` first finds the operating point of the running cell at the corner's supply, apart from the ramp, and writes ``vptat`` there. A transient then ramps ``vdd`` from 0 V in ``ramp`` (1 µs or 1 ms) from every node at 0 V. ``glaprim/checks/settle.py`` prints ``settle_us``, the time from the end of the ramp until ``vptat`` enters the band of ±2 % about its running value for the last time, and ``delay_us``, the same time from the start of the ramp. A core that is outside the band at the end of the run gets the whole run after the ramp, 200 µs, as its figure, which fails the rows. So does a run whose running value lies under 0.3 V, because then the operating point found no running core, and a dead transient would settle to that target at once. A waveform whose ``vdd`` sits at its final value from the first point, or reaches it only at the last, has no ramp to time from, and the check fails. Both benches find their operating points from node sets near the running state, because the core also has a zero-current one.
 
-The start-up transient integrates with Gear, with steps of at most a hundredth of the ramp. Its step argument, from which ngspice takes its first step, stays at 0.1 µs, because a hundredth of a 1 ms ramp did not converge at the first time point. It used the trapezoidal rule with steps of at most 0.2 µs until the CI run of commit 373a0fb stopped at ff_cold with a time step too small at an npn13G2 of the array (IF6 in ``doc/design_review.rst``). On the decks of one extraction of the layout of commit 373a0fb, with the ramp set to 0.7, 0.85, 1, 1.15 and 1.3 µs in each of the six 1 µs cases, the trapezoidal rule stopped in 2 of 30 runs and Gear in none of 30, and none of the 18 Gear runs of the 1 ms cases, with ramps of 0.7, 1 and 1.3 ms, stopped. The table compares the 1 µs figures with a Gear run at 2 ns steps on the same decks. With six runs side by side on six cores, each run of a 1 µs ramp took 25 to 28 s and each of a 1 ms ramp 0.6 to 1.5 s, where the trapezoidal runs of the 1 µs ramps took about 2 s. The 1 ms ramps took up to 9.2 s with the trapezoidal rule in the two-core CI run of commit 59a65d5 (``doc/flow.rst``).
+The start-up transient integrates with Gear, with steps of at most a hundredth of the ramp and at most 1 µs. Its step argument, from which ngspice takes its first step, stays at 0.1 µs, because 10 µs did not converge at the first time point. The bench used the trapezoidal rule with steps of at most 0.2 µs until the CI run of commit 373a0fb stopped at ff_cold with a time step too small at an npn13G2 of the array. Gear with steps of a hundredth of the ramp and no cap then stopped in the CI run of commit 78f3d15, in the 1 ms ramp at sf as the core started at 1.28 V (IF6 in ``doc/design_review.rst``).
+
+The settings were tried on two extractions of one layout, that of the CI run of commit 78f3d15 and one made on this machine, with the ramp moved in steps of a tenth from half to one and a half times its value in each of the six cases of the rows, 132 runs for each ramp and setting. In the 1 ms runs, steps of 10 µs stopped in 10 of 132 runs, at ``vdd`` of 1.25 to 1.5 V, and steps of 2 µs, 1 µs and 0.5 µs in none. In the 1 µs runs the bench stopped in none of 132. The two extractions gave the same ``settle_us`` within 2 ps in every 1 µs run, and the same ``delay_us`` within 0.1 ns in every 1 ms run at 1 µs steps. An earlier probe on one extraction of the layout of commit 373a0fb, with the ramp set to 0.7, 0.85, 1, 1.15 and 1.3 µs in the six 1 µs cases, stopped the trapezoidal rule in 2 of 30 runs. The table compares the 1 µs figures of that probe with a Gear run at 2 ns steps on the same decks. With six runs side by side on six cores, a run of a 1 µs ramp took 25 to 33 s and one of a 1 ms ramp 2.2 to 4.8 s, where the trapezoidal runs of the 1 µs ramps took about 2 s. The 1 ms ramps took up to 9.2 s with the trapezoidal rule in the two-core CI run of commit 59a65d5 (``doc/flow.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +113,7 @@ The start-up transient integrates with Gear, with steps of at most a hundredth o
      - 0.6979
      - 0.8305
 
-The bench reads at most 0.6 % under the finer run at the five corners and 2.1 % over it at ss and −40 °C. At that case the trapezoidal rule read 0.25 to 0.99 µs as the ramp went from 0.7 to 1.3 µs, where Gear fell steadily from 0.77 to 0.61 µs. The ``delay_us`` of the 1 ms ramps agrees with the trapezoidal runs within 1.2 µs.
+The bench reads at most 0.6 % under the finer run at the five corners and 2.1 % over it at ss and −40 °C. At that case the trapezoidal rule read 0.25 to 0.99 µs as the ramp went from 0.7 to 1.3 µs, where Gear fell steadily from 0.77 to 0.61 µs. The ``delay_us`` of the 1 ms ramps agrees with the trapezoidal runs within 0.02 µs.
 
 Rows in ``signoff/lvds_tx.toml`` hold the cell at every corner:
 
@@ -198,8 +200,8 @@ The figures are those of the two-core CI run of commit 59a65d5 on the extracted 
    * - ``delay_us``, 1 ms ramp (µs)
      - 565
      - 615
-     - 510
-     - 547
+     - 509
+     - 546
      - 585
 
 The 1 ms ramps settle before the supply reaches its final value, when ``vdd`` is 1.8 to 1.9 V, so ``settle_us`` is 0 for all of them. At ss_hot with −40 °C the 1 µs ramp settles 0.698 µs after its end and the 1 ms ramp 677 µs after its start, at 2.03 V. Every row but ``ptat_linearity`` is met.

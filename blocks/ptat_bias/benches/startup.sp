@@ -1,7 +1,9 @@
 bias and temperature cell: vptat after a vdd ramp from 0 V, against the operating point of the running cell
 .param ramp=1u
 .csparam stop={ramp + 200u}
-.csparam step={ramp/100}
+* steps of ramp/100 read the settling within 2.1 % of a run at 2 ns steps, and the cap of 1 us is
+* there because steps of 10 us stopped 10 of 132 runs of 1 ms ramps as the core started
+.csparam step={min(ramp/100, 1u)}
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xdut vbg vptat vdd 0 ptat_bias
 
@@ -21,8 +23,7 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata running.txt v(vptat)
-* steps of at most ramp/100 read the settling within 2.1 % of a run at 2 ns steps; the step
-* argument stays at 0.1 us, because ramp/100 for the 1 ms ramp did not converge at the first point
+* a step argument of 10 us did not converge at the first point, so it stays at 0.1 us
 tran 0.1u $&stop 0 $&step uic
 wrdata startup.txt v(vptat) v(vdd)
 .endc
