@@ -150,4 +150,4 @@ These faults were found by running the built transmitter, not by reading the pla
      - The CI run of commit 373a0fb failed in ``ptat_startup``. Its 1 µs ramp at ff_cold stopped with a time step too small at an npn13G2 of the array, so the row had no value there, and the fault ``ptat_r1_open`` was not caught because the row failed without it too. The start-up bench used the trapezoidal rule with steps of at most 0.2 µs, and none of the sixty runs of IF4, on the decks of another extraction, had stopped with it. The CI run of commit 78f3d15, with Gear at steps of a hundredth of the ramp, failed the same way in the 1 ms ramp at sf, at 388 µs, as the core started.
      - high
      - The start-up bench integrates with Gear, with steps of at most a hundredth of the ramp and at most 1 µs, and a step argument of 0.1 µs.
-     - ``doc/ptat_bias.rst`` (Testbenches). On two extractions, with the ramp moved from half to one and a half times its value in the six cases of the rows, the bench stopped in none of 132 runs of each ramp, where steps of 10 µs stopped 10 of the 132 runs of 1 ms ramps. On one extraction the trapezoidal rule stopped in 2 of 30 runs of 1 µs ramps. The bench reads ``settle_us`` within 0.6 % of a Gear run at 2 ns steps at the five corners and 2.1 % over it at ss and −40 °C, where the trapezoidal rule read 0.830 µs against 0.684 µs. ``signoff sim`` of the bench on the faulted cell reads 200 µs at every corner.
+     - ``doc/ptat_bias.rst`` (Testbenches) gives the runs behind the settings. The bench as it stands stopped in none of its runs there, on three extractions with the ramp moved from half to one and a half times its value, and reads ``settle_us`` within 0.6 % of a Gear run at 2 ns steps at the five corners and 2.1 % over it at ss and −40 °C. The CI run of commit 8cb2fba measured both start-up rows at every corner and caught ``ptat_r1_open`` at 200 µs at every corner.

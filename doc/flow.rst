@@ -138,7 +138,7 @@ The ``eye`` and ``edge`` runs stay over their budgets, and ``signoff/pending`` l
 
 Two of the after-run's decks were run again alone on an idle core under ``/usr/bin/time``. ``cmfb`` at tt took 21.5 s of user time against the 24 s that ``glaprim.times`` read from the run folder, and ``dc`` at ss_hot 4.2 s against 5 s. The folder's times run a little long because two runs shared the cores' caches, and they agree with the direct measurement well within a factor of 2.
 
-The benches of ``ptat_bias`` came with commit 59a65d5, whose two-core run of ``.ci/run`` took 52 min 48 s and failed in one fault (IF5 in ``doc/design_review.rst``). In that run ``ptat`` took 2.7 to 5.4 s a run, 18 s for its five corners, against the 10 s of its budget, and ``ptat_startup`` 1.5 to 9.2 s, 63 s for its twelve runs, the 1 ms ramps being the longest. The runs of ``lvds_tx`` added up to 4954 s, and ``make signoff`` took about 2823 s. The start-up bench has integrated with Gear since the CI runs of commits 373a0fb and 78f3d15 (IF6), and with six runs side by side its 1 µs runs took 25 to 33 s each and its 1 ms runs 2.2 to 4.8 s, about 130 s more for the twelve runs, under the 60 s a run that the architecture gives the start-up bench of ``lvds_tx``.
+The benches of ``ptat_bias`` came with commit 59a65d5, whose two-core run of ``.ci/run`` took 52 min 48 s and failed in one fault (IF5 in ``doc/design_review.rst``). In that run ``ptat`` took 2.7 to 5.4 s a run, 18 s for its five corners, against the 10 s of its budget, and ``ptat_startup`` 1.5 to 9.2 s, 63 s for its twelve runs, the 1 ms ramps being the longest. The runs of ``lvds_tx`` added up to 4954 s, and ``make signoff`` took about 2823 s. The start-up bench has integrated with Gear since the CI runs of commits 373a0fb and 78f3d15 (IF6). In the two-core run of commit 8cb2fba ``ptat_startup`` took 2.4 to 29.6 s a run, 187 s for its twelve runs, the 1 µs ramps being the longest, under the 60 s a run that the architecture gives the start-up bench of ``lvds_tx``. ``ptat`` took 13 s for its five corners. The runs of ``lvds_tx`` added up to 5141 s, ``make signoff`` took 3036 s, and the whole CI 3385 s (56 min 25 s), over the 55 minutes of the architecture.
 
 CI steps on two cores
 ---------------------

@@ -79,7 +79,7 @@ Testbenches
 
 The start-up transient integrates with Gear, with steps of at most a hundredth of the ramp and at most 1 µs. Its step argument, from which ngspice takes its first step, stays at 0.1 µs, because 10 µs did not converge at the first time point. The bench used the trapezoidal rule with steps of at most 0.2 µs until the CI run of commit 373a0fb stopped at ff_cold with a time step too small at an npn13G2 of the array. Gear with steps of a hundredth of the ramp and no cap then stopped in the CI run of commit 78f3d15, in the 1 ms ramp at sf as the core started at 1.28 V (IF6 in ``doc/design_review.rst``).
 
-The settings were tried on two extractions of one layout, that of the CI run of commit 78f3d15 and one made on this machine, with the ramp moved in steps of a tenth from half to one and a half times its value in each of the six cases of the rows, 132 runs for each ramp and setting. In the 1 ms runs, steps of 10 µs stopped in 10 of 132 runs, at ``vdd`` of 1.25 to 1.5 V, and steps of 2 µs, 1 µs and 0.5 µs in none. In the 1 µs runs the bench stopped in none of 132. The two extractions gave the same ``settle_us`` within 2 ps in every 1 µs run, and the same ``delay_us`` within 0.1 ns in every 1 ms run at 1 µs steps. An earlier probe on one extraction of the layout of commit 373a0fb, with the ramp set to 0.7, 0.85, 1, 1.15 and 1.3 µs in the six 1 µs cases, stopped the trapezoidal rule in 2 of 30 runs. The table compares the 1 µs figures of that probe with a Gear run at 2 ns steps on the same decks. With six runs side by side on six cores, a run of a 1 µs ramp took 25 to 33 s and one of a 1 ms ramp 2.2 to 4.8 s, where the trapezoidal runs of the 1 µs ramps took about 2 s. The 1 ms ramps took up to 9.2 s with the trapezoidal rule in the two-core CI run of commit 59a65d5 (``doc/flow.rst``).
+The settings were tried on two extractions of one layout, that of the CI run of commit 78f3d15 and one made by ``signoff sim``, with the ramp moved in steps of a tenth from half to one and a half times its value in each of the six cases of the rows, 132 runs for each ramp and setting. In the 1 ms runs, steps of 10 µs stopped in 10 of 132 runs, at ``vdd`` of 1.25 to 1.5 V, and steps of 2 µs, 1 µs and 0.5 µs in none. In the 1 µs runs the bench stopped in none of 132. The two extractions gave the same ``settle_us`` within 2 ps in every 1 µs run, and the same ``delay_us`` within 0.1 ns in every 1 ms run at 1 µs steps. A third extraction, made by ``signoff sim`` of commit 8cb2fba, ran the bench in the same 132 cases, 66 for each ramp. None stopped, and the 1 µs ramps read ``settle_us`` of 0.319 to 0.385 µs at the five corners and 0.541 to 0.826 µs at ss and −40 °C. An earlier probe on one extraction of the layout of commit 373a0fb, with the ramp set to 0.7, 0.85, 1, 1.15 and 1.3 µs in the six 1 µs cases, stopped the trapezoidal rule in 2 of 30 runs. The table compares the 1 µs figures of that probe with a Gear run at 2 ns steps on the same decks. In the two-core CI run of commit 8cb2fba a run of a 1 µs ramp took 26.3 to 29.6 s and one of a 1 ms ramp 2.4 to 4.4 s, 187 s for the twelve runs. The trapezoidal bench took 63 s for them in the CI run of commit 59a65d5 (``doc/flow.rst``). The 1 µs runs are the long ones, because their cap of 10 ns holds for the whole 200 µs after the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ The planted fault ``tests/faults/ptat_r1_open.patch`` leaves out the strap from 
 Results
 -------
 
-The figures are those of the two-core CI run of commit 59a65d5 on the extracted cell, except the start-up rows. Those come from ``signoff sim signoff/lvds_tx.toml ptat_startup`` of the Gear bench on the same layout, extracted again on this machine. With the trapezoidal bench that extraction gave the start-up figures of the CI run to the digits shown, except ``settle_us`` at ff_cold, 0.328 µs against 0.291 µs (repeat:extraction in ``signoff/pending``). An earlier ``signoff sim`` of the same layout gave the other figures of the CI run to the digits shown.
+The figures are those of the two-core CI run of commit 8cb2fba on the extracted cell. The CI run of commit 59a65d5, with the trapezoidal start-up bench, gave the same figures to the digits shown except ``settle_us`` of the 1 µs ramps, 0.378, 0.362, 0.291, 0.377 and 0.379 µs at the five corners and 0.830 µs at ss and −40 °C. ``signoff sim`` of that bench on another extraction read 0.328 µs at ff_cold (repeat:extraction in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
