@@ -52,6 +52,71 @@ The ``din`` source is written by ``python3 -m glaprim.checks.prbs`` into ``block
 
 The bit rate reaches the script only through this column, so the deck holds the one value.
 
+Driven input
+~~~~~~~~~~~~
+
+The ``eye_driven`` testbench (``blocks/lvds_tx/benches/eye_driven.sp``) drives ``din`` from a core buffer of the kit's standard-cell library in place of the ideal source. The buffer has a supply source of its own at ``vddl``, and 10 fF of wire load ``din``. The generated PRBS7 source is placed in a subcircuit and drives the buffer's input with edges of 60 ps (``din_edge``). The parameter ``drive`` selects sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8 or sg13g2_buf_16 (``drive`` = 2, 4, 8 or 16, default 4). Any other value stops ngspice with an error, so ``din`` cannot be left undriven. The line, the lead-in, the stop time, the step, the start values and the columns of ``eye.txt`` are those of the ``eye`` testbench, and the same eye script judges the run.
+
+Sign-off drops the deck's include of the standard-cell netlist and supplies the buffers itself, extracted from the kit's layouts when the run is on extracted netlists. Runs outside signoff find the netlist on the sourcepath that the kit's ``.spiceinit`` sets. The eye script's check of ``v(din)`` at the middle of each bit still holds with the buffer's delay, because ``din`` crosses mid-supply 154 to 255 ps after the bit boundary in the extracted runs at ss_hot.
+
+The rows hold the eye to the limits of the specification's eye rows, with ``drive`` at 2 and 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - ``eye_height_driven``
+     - ``eye_driven.height_mv``
+     - at least 200 mV
+   * - ``eye_width_driven``
+     - ``eye_driven.width_ui``
+     - at least 0.7 UI
+   * - ``bit_errors_driven``
+     - ``eye_driven.bit_errors``
+     - 0
+
+The rows run at ss_hot alone, where the level shifter's delay spreads most, because each extracted run takes about 5 minutes of one thread. The other corners were run once outside CI. The figures below come from ``signoff sim signoff/lvds_tx.toml eye_driven --corner ss_hot --at drive=2,4 -j 2`` on the extracted ``lvds_tx`` of the working tree at commit 55e3ed6, and from the same command with ``--corner tt,ff_cold,sf,fs`` and the same deck. An earlier ss_hot run on another extraction of the same design gave the widths within 0.0007 UI and the heights within 0.2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sg13g2_buf_2 ``height_mv``
+     - ``width_ui``
+     - sg13g2_buf_4 ``height_mv``
+     - ``width_ui``
+   * - tt
+     - 664.9
+     - 0.750
+     - 665.0
+     - 0.784
+   * - ss_hot
+     - 586.6
+     - 0.691
+     - 589.0
+     - 0.623
+   * - ff_cold
+     - 757.7
+     - 0.789
+     - 759.4
+     - 0.824
+   * - sf
+     - 668.6
+     - 0.784
+     - 669.3
+     - 0.802
+   * - fs
+     - 662.0
+     - 0.721
+     - 662.3
+     - 0.768
+
+At ss_hot the width misses 0.7 UI with both buffers, and the stronger sg13g2_buf_4 gives the narrower eye. The level shifter's falling delay depends on the bits before and on the shape of the ``din`` edge, so a gate's output edge spreads the crossings at the receiver further than the ideal source with 50 ps edges, which gives 0.711 UI. The miss is listed in ``signoff/pending``. The other corners keep at least 0.721 UI (fs with sg13g2_buf_2). No bit is wrong at any corner, and the height lies within 5 mV of the ``eye`` testbench's.
+
+Each extracted run took 294 to 345 s of one thread at ss_hot and 277 to 350 s at the other corners, two runs side by side at a load of 3 to 8 on 8 cores.
+
 Eye script
 ----------
 
@@ -107,6 +172,8 @@ Tests
      - exit status 1 with the reason on stderr
    * - ``din`` with one bit flipped, a bit rate column twice too high, a run cut at 140 UI
      - an error naming the cause
+
+``tests/test_eye_driven.py`` renders the ``eye_driven`` testbench on the schematic at tt. Each of the four values of ``drive`` must place exactly one buffer with the transistor widths of the kit's netlist, and ``drive`` at 3 or 0 must stop ngspice. A run at 2 Gbit/s with sg13g2_buf_2 must carry the PRBS7 stream on ``din`` and give no wrong bit. The file takes about 40 s.
 
 The script's height and width were compared once with ngspice ``meas`` on a simulated waveform. ``test_against_ngspice_meas`` runs the bench on the schematic at tt, has the script read ``eye.txt``, and loads the same run's raw file into a second ngspice session. That session measures the differential signal with ``meas ... find ... at=`` at the script's sampling instant in each of the 127 bits and every 0 V crossing with ``meas ... when ... cross=``. The smallest one minus the largest zero agrees with the script's height within 0.5 mV, every one is positive and every zero negative, and the spread of the 64 measured crossings gives the script's width within 0.002 UI.
 

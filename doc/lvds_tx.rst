@@ -25,7 +25,7 @@ The subcircuit's pins are, in order, ``din vbg outp outn vdd vddl vss``.
      - function
    * - ``din``
      - Metal4, right
-     - data input at ``vddl`` CMOS levels, high drives ``outp`` above ``outn``
+     - data input at ``vddl`` CMOS levels, high drives ``outp`` above ``outn``. The eye figures hold for an ideal source with 50 ps edges. Driven by sg13g2_buf_2 or sg13g2_buf_4 at ss_hot, the eye is 0.691 or 0.623 UI wide, under the 0.7 UI of the specification (Eye testbench, section Driven input).
    * - ``vbg``
      - Metal5, top
      - bandgap voltage from the testbench until ``ptat_bias`` is placed

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "blocks/lvds_tx/benches/eye_driven.sp"
 STDCELL = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SCALE = {"n": 1e-9, "u": 1e-6}
-DEVICE = re.compile(r"^\s*(?:\d+ : )?(n\.xdriver\.\S+)\s.*?\bw=\s*(\S+)", re.M)
+# every transistor of the expanded deck outside the transmitter
+DEVICE = re.compile(r"^\s*(?:\d+ : )?(n\.(?!xdut\.)\S+)\s.*?\bw=\s*(\S+)", re.M)
 
 
 def render(folder, drive, bitrate=None, control=None):
