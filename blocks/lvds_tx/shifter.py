@@ -33,9 +33,9 @@ def stage_rows(channel):
 STAGE_NAMES = {name for name, *_ in SHIFTER_STAGE}
 # rows of each group from left to right; the groups are the four rings
 GROUPS = {
-    "lv_n": ["inv_n", "pass_n", "pull_a", "pull_b"],
-    "hv_n": ["cascode_a", "cascode_b", "bias_upper", "bias_lower", *stage_rows("n")],
-    "lv_p": ["inv_p", "pass_p"],
+    "lv_n": ["inv_n", "front_n", "pass_n", "pull_a", "pull_b"],
+    "hv_n": ["cascode_a", "cascode_b", "bias_upper", "bias_lower", "bias_hold", *stage_rows("n")],
+    "lv_p": ["inv_p", "front_p", "pass_p"],
     "hv_p": ["latch_a", "latch_b", "bias_source", *stage_rows("p")],
 }
 RING_NET = {"lv_n": "vss", "hv_n": "vss", "lv_p": "vddl", "hv_p": "vdd"}
@@ -45,7 +45,7 @@ SITES = {"G": 0.1, "D": 0.5, "S": 0.9}
 STAGE_SITES = {"G": 0.5, "D": 0.15, "S": 0.85}
 # tracks from the nmos side up: nets of nmos rows alone lowest, and the rails in the middle, vdd under
 # vss, so that the pass gate's rail gates reach them from either band without crossing
-NETS = ["stack_a", "stack_b", "bias_mid", "set_pull", "out_pull", "din", "din_b", "din_d", "vddl", "bias",
+NETS = ["stack_a", "stack_b", "bias_mid", "set_pull", "out_pull", "din", "din_b", "din_d", "din_bd", "vddl", "bias",
         "latch_a", "latch_b", "sense_a", "sense_b", "watch", "slow", "vdd", "vss", "reset", "settled", "set", "out"]
 
 

@@ -409,10 +409,14 @@ LV = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 LV_LENGTH = 0.13
 PULSE = 1e-9
 STACK_WIDTHS = [12.0, 16.0, 20.0, 24.0, 28.0]
-SHIFTER_TARGET = 850e-12
+SHIFTER_TARGET = 650e-12
 LATCH_WIDTH = 3.0
-INPUT_INVERTER = (4.0, 8.0)
-INPUT_PASS_SCALES = [0.3, 0.35, 0.4, 0.45, 0.5, 0.6]
+# din drives only the front inverter, so that neither the driver nor the din edge sets the pull-downs' timing
+FRONT_INVERTER = (3.0, 6.0)
+INPUT_INVERTER = (6.0, 12.0)
+INPUT_PASS_SCALES = [0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6]
+# the pass gate loads the front inverter, so the stack is swept with a pass gate near the one chosen later
+STACK_PASS_SCALE = 0.4
 # the pre-driver's first stage, as a capacitance on out
 SHIFTER_LOAD = 12e-15
 # wiring of the latch, stack and output nodes, from the extraction of a first layout (12 to 46 fF)
@@ -420,21 +424,22 @@ SHIFTER_WIRE = {"latch_a": 25e-15, "latch_b": 25e-15, "stack_a": 12e-15, "stack_
 # wiring of each net of the output stage, from the extraction of a first layout of a wider stage
 STAGE_WIRE = {"sense_a": 9e-15, "sense_b": 14e-15, "reset": 10e-15, "watch": 6e-15, "slow": 9e-15, "settled": 12e-15,
               "set": 12e-15, "set_pull": 4e-15, "out_pull": 6e-15}
-# duty-cycle distortion that the extraction of the layout adds at tt: +12.4 ps extracted against +81.1 ps
-# in the sweep, at the pass gate it chose
-EXTRACTED_DCD = -69e-12
-# the pre-driver, the stage and their wiring lengthen a high bit by about 18 ps at tt (the first edge runs
-# through this shifter), so the shifter aims its own extracted distortion there
-CHAIN_DCD = 18e-12
+# duty-cycle distortion that the extraction of the layout adds at tt: -24.5 ps extracted against -1.6 ps
+# in the sweep with a pass gate of 0.25 of the inverter, and +10.3 ps against +22.6 ps with 0.5
+EXTRACTED_DCD = -16e-12
+# the extracted distortion at the other corners lies within 3 ps below and 12 ps above that at tt
+SHIFTER_DCD_AIM = 0.0
 
 # name, oxide and channel, drain, gate, source, body
 SHIFTER_CORE = [
-    ("inv_n", "lv_n", "din_b", "din", "vss", "vss"),
-    ("inv_p", "lv_p", "din_b", "din", "vddl", "vddl"),
-    ("pass_n", "lv_n", "din_d", "vddl", "din", "vss"),
-    ("pass_p", "lv_p", "din_d", "vss", "din", "vddl"),
+    ("front_n", "lv_n", "din_b", "din", "vss", "vss"),
+    ("front_p", "lv_p", "din_b", "din", "vddl", "vddl"),
+    ("inv_n", "lv_n", "din_d", "din_b", "vss", "vss"),
+    ("inv_p", "lv_p", "din_d", "din_b", "vddl", "vddl"),
+    ("pass_n", "lv_n", "din_bd", "vddl", "din_b", "vss"),
+    ("pass_p", "lv_p", "din_bd", "vss", "din_b", "vddl"),
     ("pull_a", "lv_n", "stack_a", "din_d", "vss", "vss"),
-    ("pull_b", "lv_n", "stack_b", "din_b", "vss", "vss"),
+    ("pull_b", "lv_n", "stack_b", "din_bd", "vss", "vss"),
     ("cascode_a", "hv_n", "latch_a", "bias", "stack_a", "vss"),
     ("cascode_b", "hv_n", "latch_b", "bias", "stack_b", "vss"),
     ("latch_a", "hv_p", "latch_a", "latch_b", "vdd", "vdd"),
@@ -442,6 +447,7 @@ SHIFTER_CORE = [
     ("bias_source", "hv_p", "bias", "vss", "vdd", "vdd"),
     ("bias_upper", "hv_n", "bias", "bias", "bias_mid", "vss"),
     ("bias_lower", "hv_n", "bias_mid", "bias_mid", "vss", "vss"),
+    ("bias_hold", "hv_n", "vss", "bias", "vss", "vss"),
 ]
 
 
@@ -484,6 +490,10 @@ STAGE_LENGTHS = {"slow_n": 0.7}
 # the cascode gates sit two thick-oxide diodes above ground, fed by a long pmos: high enough for a strong
 # pull-down, low enough that an off thin-oxide drain stays under vddl (width, length)
 BIAS_DEVICES = {"bias_source": (0.5, 10.0), "bias_upper": (1.0, 0.45), "bias_lower": (1.0, 0.45)}
+# The cascodes' gate and source capacitance kicks bias down at every edge, and the weak bias source
+# took nanoseconds to restore it, so each delay depended on the bits before. A thick-oxide gate on bias
+# (finger width, length, fingers) holds it.
+BIAS_HOLD = (5.0, 6.0, 4)
 SHIFTER_DEVICE = {"lv_n": LV["n"], "lv_p": LV["p"], "hv_n": DEVICE["n"], "hv_p": DEVICE["p"]}
 
 
@@ -497,13 +507,19 @@ def stage_width(name, kind):
 def shifter_sizes(stack, pass_scale):
     """Widths of every shifter device for one stack width and input pass gate scale."""
     wn, wp = INPUT_INVERTER
-    widths = {"inv_n": wn, "inv_p": wp, "pass_n": wn * pass_scale, "pass_p": wp * pass_scale,
+    widths = {"front_n": FRONT_INVERTER[0], "front_p": FRONT_INVERTER[1],
+              "inv_n": wn, "inv_p": wp, "pass_n": wn * pass_scale, "pass_p": wp * pass_scale,
               "pull_a": stack, "pull_b": stack, "cascode_a": stack, "cascode_b": stack,
               "latch_a": LATCH_WIDTH, "latch_b": LATCH_WIDTH}
     widths.update({name: stage_width(name, kind) for name, kind, *_ in SHIFTER_STAGE})
     sizes = {}
     for name, kind, *_ in SHIFTER_DEVICES:
         length = LV_LENGTH if kind.startswith("lv") else LENGTH[kind[-1]]
+        if name == "bias_hold":
+            width, length, count = BIAS_HOLD
+            sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, "w": width, "fingers": count,
+                           "total": width * count}
+            continue
         if name in BIAS_DEVICES:
             width, length = BIAS_DEVICES[name]
             sizes[name] = {"device": SHIFTER_DEVICE[kind], "l": length, **fingers_of(width)}
@@ -594,7 +610,7 @@ def size_shifter(folder, corner_name="tt"):
              for name, temp in SHIFTER_CASES]
 
     # stack width: the narrowest whose lone pulse flips out within the target everywhere
-    candidates = [shifter_sizes(w, 1.0) for w in STACK_WIDTHS]
+    candidates = [shifter_sizes(w, STACK_PASS_SCALE) for w in STACK_WIDTHS]
     sweep = {}
     for case in cases:
         found = run_shifters(case, candidates, folder / case.name)
@@ -613,14 +629,14 @@ def size_shifter(folder, corner_name="tt"):
     if None in found:
         raise RuntimeError("a pass gate candidate of the shifter does not flip out")
     dcd = [shifter_dcd(d) for d in found]
-    choice = nearest([d + EXTRACTED_DCD for d in dcd], CHAIN_DCD)
+    choice = nearest([d + EXTRACTED_DCD for d in dcd], SHIFTER_DCD_AIM)
     sizes = candidates[choice]
     return {
         "cases": [c.name for c in cases], "vdd": SHIFTER_VDD, "vddl": SHIFTER_VDDL,
         "target_ps": SHIFTER_TARGET * 1e12, "load_ff": SHIFTER_LOAD * 1e15,
         "stack_um": stack, "worst_delay_ps": delay, "stack_sweep_ps": sweep,
         "pass_scale": INPUT_PASS_SCALES[choice], "extracted_dcd_ps": EXTRACTED_DCD * 1e12,
-        "chain_dcd_ps": CHAIN_DCD * 1e12,
+        "dcd_aim_ps": SHIFTER_DCD_AIM * 1e12,
         "pass_dcd_ps": {f"{s:g}": round(d * 1e12, 2) for s, d in zip(INPUT_PASS_SCALES, dcd)},
         "check": {k: round(v * 1e12, 2) for k, v in found[choice].items()},
         "devices": [{"name": name, "kind": kind, "drain": drain, "gate": gate, "source": source, "body": body,
