@@ -424,11 +424,13 @@ SHIFTER_WIRE = {"latch_a": 25e-15, "latch_b": 25e-15, "stack_a": 12e-15, "stack_
 # wiring of each net of the output stage, from the extraction of a first layout of a wider stage
 STAGE_WIRE = {"sense_a": 9e-15, "sense_b": 14e-15, "reset": 10e-15, "watch": 6e-15, "slow": 9e-15, "settled": 12e-15,
               "set": 12e-15, "set_pull": 4e-15, "out_pull": 6e-15}
-# duty-cycle distortion that the extraction of the layout adds at tt: -24.5 ps extracted against -1.6 ps
-# in the sweep with a pass gate of 0.25 of the inverter, and +10.3 ps against +22.6 ps with 0.5
-EXTRACTED_DCD = -16e-12
-# the extracted distortion at the other corners lies within 3 ps below and 12 ps above that at tt
-SHIFTER_DCD_AIM = 0.0
+# duty-cycle distortion that the extraction of the layout adds at tt, from the shifter bench on the
+# extracted cell against the sweep: -22.9 ps with a pass gate of 0.25 of the inverter, -19.0 ps with 0.3,
+# -15.6 ps with 0.4 and -12.3 ps with 0.5
+EXTRACTED_DCD = -19e-12
+# The pre-driver and the stage shorten a high bit of the edge bench by 19 to 38 ps over the corners, so
+# the shifter lengthens it by about 16 ps at tt. Its lone-bit distortion then stays within 16 ps of zero.
+SHIFTER_DCD_AIM = -16e-12
 
 # name, oxide and channel, drain, gate, source, body
 SHIFTER_CORE = [
