@@ -151,3 +151,8 @@ These faults were found by running the built transmitter, not by reading the pla
      - high
      - The start-up bench integrates with Gear, with steps of at most a hundredth of the ramp and at most 1 µs, and a step argument of 0.1 µs.
      - ``doc/ptat_bias.rst`` (Testbenches) gives the runs behind the settings. The bench as it stands stopped in none of its runs there, on three extractions with the ramp moved from half to one and a half times its value, and reads ``settle_us`` within 0.6 % of a Gear run at 2 ns steps at the five corners and 2.1 % over it at ss and −40 °C. The CI run of commit 8cb2fba measured both start-up rows at every corner and caught ``ptat_r1_open`` at 200 µs at every corner.
+   * - IF7
+     - With ``din`` from sg13g2_buf_4 the extracted ``lvds_tx`` kept 0.623 UI at ss_hot. The cascode bias dipped at every edge, and ``din`` loaded the pull-downs.
+     - high
+     - ``bias_hold`` and a front inverter.
+     - ``eye_width_driven``, fault ``bias_hold_on_vss``.

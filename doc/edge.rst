@@ -53,7 +53,7 @@ Rows
 Results
 -------
 
-With the level shifter placed and ``din`` at ``vddl`` levels, ``signoff run signoff/lvds_tx.toml`` on the design of commit eb342a8 gives the figures below on the extracted ``lvds_tx`` with wire resistance and capacitance. The delay runs from the first measured ``din`` edge to the 0 V crossing it causes, and the wall time is that of each single-thread run at a load of about 8 on 8 cores.
+With ``din`` at ``vddl`` levels through the level shifter, ``signoff sim signoff/lvds_tx.toml shifter edge eye eye_driven -j 8`` in the working tree at commit 6bf4637 gives the figures below on the extracted ``lvds_tx`` with wire resistance and capacitance. The delay runs from the first measured ``din`` edge to the 0 V crossing it causes.
 
 .. list-table::
    :header-rows: 1
@@ -64,44 +64,38 @@ With the level shifter placed and ``din`` at ``vddl`` levels, ``signoff run sign
      - ``dcd`` (ps)
      - swing (mV)
      - delay (ns)
-     - wall time (s)
    * - tt
-     - 74.9
-     - 54.3
-     - 0.4
+     - 75.3
+     - 54.4
+     - 3.7
      - ±347
-     - 4.15
-     - 95
+     - 4.07
    * - ss_hot
-     - 77.5
-     - 70.7
-     - 22.1
+     - 77.7
+     - 70.3
+     - 1.4
      - ±304
-     - 4.56
-     - 105
+     - 4.53
    * - ff_cold
-     - 85.5
+     - 85.7
      - 55.1
-     - 13.7
-     - ±397
-     - 3.99
-     - 91
+     - 12.5
+     - ±398
+     - 3.83
    * - sf
      - 75.7
-     - 55.6
-     - 4.5
-     - ±348
-     - 4.13
-     - 85
+     - 55.7
+     - 17.0
+     - ±349
+     - 4.06
    * - fs
-     - 77.0
-     - 54.2
-     - 7.4
-     - ±345
-     - 4.18
-     - 87
+     - 77.2
+     - 54.0
+     - 3.7
+     - ±346
+     - 4.09
 
-All three rows are met at every corner. A high bit is longer than a low bit at every corner. The level shifter adds 0.6 to 1.0 ns of delay and moves the rise and fall by less than 20 ps, because the pre-driver still sets the slope of the switch gates. The distortion is largest at ss_hot (22.1 ps), and the sizing balanced the shifter's two data paths at tt. The runs take 85 to 105 s against the 60 s budget, which stays listed as budget:edge.
+All three rows are met at every corner. A high bit is shorter than a low bit at four corners and longer at fs. The pre-driver and the stage shorten a high bit by 19 to 38 ps, and the level shifter's sizing lengthens it by about 16 ps at tt to balance them (``doc/shifter.rst``). The distortion is largest at sf, 17.0 ps, 43 % under the 30 ps limit. The level shifter moves the rise and fall by less than 20 ps, because the pre-driver still sets the slope of the switch gates. The runs took 131 to 145 s each, eight side by side on 8 cores, against the 60 s budget, which stays listed as budget:edge.
 
 Before the level shifter was placed, the figures were those of ``signoff run signoff/lvds_tx.toml --only spec -j 3`` at commit fd09f7f, on the extracted ``lvds_tx`` with wire resistance and capacitance. The swing is the settled level after the first measured rise, and the delay runs from the first measured ``din`` edge to the 0 V crossing it causes.
 

@@ -57,7 +57,7 @@ Driven input
 
 The ``eye_driven`` testbench (``blocks/lvds_tx/benches/eye_driven.sp``) drives ``din`` from a core buffer of the kit's standard-cell library in place of the ideal source. The buffer has a supply source of its own at ``vddl``, and 10 fF of wire load ``din``. The generated PRBS7 source is placed in a subcircuit and drives the buffer's input with edges of 60 ps (``din_edge``). The parameter ``drive`` selects sg13g2_buf_2, sg13g2_buf_4, sg13g2_buf_8 or sg13g2_buf_16 (``drive`` = 2, 4, 8 or 16, default 4). Any other value stops ngspice with an error, so ``din`` cannot be left undriven. The line, the lead-in, the stop time, the step, the start values and the columns of ``eye.txt`` are those of the ``eye`` testbench, and the same eye script judges the run.
 
-Sign-off drops the deck's include of the standard-cell netlist and supplies the buffers itself, extracted from the kit's layouts when the run is on extracted netlists. Runs outside signoff find the netlist on the sourcepath that the kit's ``.spiceinit`` sets. The eye script's check of ``v(din)`` at the middle of each bit still holds with the buffer's delay, because ``din`` crosses mid-supply 154 to 255 ps after the bit boundary in the extracted runs at ss_hot.
+Sign-off drops the deck's include of the standard-cell netlist and supplies the buffers itself, extracted from the kit's layouts when the run is on extracted netlists. Runs outside signoff find the netlist on the sourcepath that the kit's ``.spiceinit`` sets. The eye script's check of ``v(din)`` at the middle of each bit still holds with the buffer's delay, because ``din`` crosses mid-supply 129 to 176 ps after the bit boundary in the extracted runs at ss_hot.
 
 The rows hold the eye to the limits of the specification's eye rows, with ``drive`` at 2 and 4.
 
@@ -77,7 +77,7 @@ The rows hold the eye to the limits of the specification's eye rows, with ``driv
      - ``eye_driven.bit_errors``
      - 0
 
-The rows run at ss_hot alone, where the level shifter's delay spreads most, because each extracted run takes about 5 minutes of one thread. The other corners were run once outside CI. The figures below come from ``signoff sim signoff/lvds_tx.toml eye_driven --corner ss_hot --at drive=2,4 -j 2`` on the extracted ``lvds_tx`` of the working tree at commit 55e3ed6, and from the same command with ``--corner tt,ff_cold,sf,fs`` and the same deck. An earlier ss_hot run on another extraction of the same design gave the widths within 0.0007 UI and the heights within 0.2 mV.
+The rows run at ss_hot alone, where the level shifter's delay spreads most, because each extracted run takes about 6 minutes of one thread. The other corners and the crossing at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V were run once outside CI. The figures below come from ``signoff sim signoff/lvds_tx.toml`` of the ``eye_driven`` bench on the extracted ``lvds_tx`` in the working tree at commit 6bf4637, at ss_hot together with the ``shifter``, ``edge`` and ``eye`` benches, at the other corners with ``--corner tt,ff_cold,sf,fs --at drive=2,4``, and at the crossing with ``--corner ss_hot --at vdd=3.6 --at vddl=1.08 --at temp=125 --at drive=2,4``.
 
 .. list-table::
    :header-rows: 1
@@ -88,34 +88,39 @@ The rows run at ss_hot alone, where the level shifter's delay spreads most, beca
      - sg13g2_buf_4 ``height_mv``
      - ``width_ui``
    * - tt
-     - 664.9
-     - 0.750
-     - 665.0
-     - 0.784
+     - 666.6
+     - 0.930
+     - 666.3
+     - 0.939
    * - ss_hot
      - 586.6
-     - 0.691
-     - 589.0
-     - 0.623
+     - 0.815
+     - 586.7
+     - 0.818
    * - ff_cold
-     - 757.7
-     - 0.789
-     - 759.4
-     - 0.824
+     - 770.2
+     - 0.963
+     - 769.3
+     - 0.963
    * - sf
-     - 668.6
-     - 0.784
-     - 669.3
-     - 0.802
+     - 669.1
+     - 0.931
+     - 669.8
+     - 0.932
    * - fs
-     - 662.0
-     - 0.721
-     - 662.3
-     - 0.768
+     - 663.5
+     - 0.925
+     - 663.5
+     - 0.940
+   * - ss, 125 °C, 3.6 V, 1.08 V
+     - 605.9
+     - 0.869
+     - 606.0
+     - 0.873
 
-At ss_hot the width misses 0.7 UI with both buffers, and the stronger sg13g2_buf_4 gives the narrower eye. The level shifter's falling delay depends on the bits before and on the shape of the ``din`` edge, so a gate's output edge spreads the crossings at the receiver further than the ideal source with 50 ps edges, which gives 0.711 UI. The miss is listed in ``signoff/pending``. The other corners keep at least 0.721 UI (fs with sg13g2_buf_2). No bit is wrong at any corner, and the height lies within 5 mV of the ``eye`` testbench's.
+No bit is wrong in any run, and every height lies within 1.5 mV of the ``eye`` testbench's at the same corner. The width is narrowest at ss_hot, 0.815 UI with sg13g2_buf_2, 16 % over the 0.7 UI limit and 0.064 UI under the 0.879 UI of the ideal source. There a kit buffer's rising output is slower than its falling one, and the level shifter's front inverter turns the slower ``din`` edge into a longer delay, so a high bit arrives shorter than from the ideal source. The two buffers give widths within 0.015 UI of each other at every corner.
 
-Each extracted run took 294 to 345 s of one thread at ss_hot and 277 to 350 s at the other corners, two runs side by side at a load of 3 to 8 on 8 cores.
+Each extracted run took 367 to 369 s at ss_hot, eight runs side by side on 8 cores.
 
 Eye script
 ----------
@@ -262,7 +267,7 @@ The figures at 1.6 Gbit/s come from the same sign-off run, which runs the stretc
 
 At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (ss_hot). The supply current rises with the toggle rate, by 0.3 mA at ff_cold.
 
-With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``signoff sim`` of the ``eye`` bench at each corner on the design of commit eb342a8 gives the figures below on the extracted ``lvds_tx``, with the bench's start values as committed after it. A whole ``signoff run`` of the same design, with only the latch set at the start, gave the same figures within 2.4 mV and 0.002 UI at both rates and within 0.001 mA. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot (0.711 UI against 0.7), where the shifter's latch has not finished its slow release when the next edge of a 1 ns bit comes, so the delay through the shifter depends on the bits before (``doc/shifter.rst``). ``idd`` is highest at ff_cold, 0.12 mA under the limit. At 1.6 Gbit/s the height row misses at ss_hot, where five bits are lost, and it is listed in ``signoff/pending``. The first shifter, with two outputs, gave a width of 0.617 UI at ss_hot and lost bits at ss_hot and fs at 1.6 Gbit/s (``signoff sim`` at commit fbacb29). The bench now starts every net at the schematic's operating point with ``din`` high (``doc/operating_point.rst``). The clean-clone CI run at commit 4467a88 gave the 1 Gbit/s figures of the table within 1.5 mV and 0.003 UI, and on one extraction the old and the new start gave the same eye at tt to 0.01 mV.
+With ``din`` at ``vddl`` levels through the level shifter, ``signoff sim signoff/lvds_tx.toml shifter edge eye eye_driven -j 8`` in the working tree at commit 6bf4637 gives the figures below on the extracted ``lvds_tx``, with ``din`` from the ideal source of 50 ps edges. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot, 0.879 UI, 26 % over the 0.7 UI limit. ``idd`` is highest at ff_cold, 5.816 mA, 0.18 mA or 3.1 % under the limit. At ff, 125 °C, ``vdd`` 3.6 V, ``vddl`` 1.32 V and bcs passives it is 5.735 mA (``signoff sim`` of the same tree with ``--corner ff_cold --at vdd=3.6 --at vddl=1.32 --at temp=125``), and at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the width is 0.912 UI. At 1.6 Gbit/s the height row misses at ss_hot, where 11 bits are lost and the ten that the script lists are all lone bits, and it is listed in ``signoff/pending``. The bench starts every net at the schematic's operating point with ``din`` high (``doc/operating_point.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -276,47 +281,47 @@ With the level shifter of one output placed and ``din`` at ``vddl`` levels, ``si
      - ``width_ui``
      - ``bit_errors``
    * - tt
-     - 664.6
-     - 0.845
+     - 665.8
+     - 0.966
      - 0
-     - 5.116
-     - 658.6
-     - 0.426
+     - 5.094
+     - 666.4
+     - 0.816
      - 0
    * - ss_hot
-     - 586.1
-     - 0.711
+     - 588.0
+     - 0.879
      - 0
-     - 4.469
-     - −15.6
-     - 0.555
-     - 5
+     - 4.473
+     - −620.9
+     - 0.468
+     - 11
    * - ff_cold
-     - 762.3
-     - 0.849
+     - 770.3
+     - 0.982
      - 0
-     - 5.881
-     - 760.3
-     - 0.560
+     - 5.816
+     - 760.1
+     - 0.925
      - 0
    * - sf
-     - 669.4
-     - 0.855
+     - 668.8
+     - 0.956
      - 0
-     - 5.148
-     - 659.8
-     - 0.482
+     - 5.122
+     - 669.1
+     - 0.820
      - 0
    * - fs
-     - 661.4
-     - 0.834
+     - 662.9
+     - 0.965
      - 0
-     - 5.087
-     - 656.2
-     - 0.441
+     - 5.066
+     - 663.6
+     - 0.779
      - 0
 
-Each run took 275 to 290 s of wall time at 1 Gbit/s and 202 to 237 s at 1.6 Gbit/s with KLU, at a load of about 8 on 8 cores, against the 90 s budget, which stays listed as budget:eye.
+The eye runs took 234 to 408 s each, eight side by side on 8 cores, against the 90 s budget, which stays listed as budget:eye.
 
 Run time
 --------

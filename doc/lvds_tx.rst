@@ -8,7 +8,7 @@ The generator is ``blocks/lvds_tx/transmitter.py`` and the template ``blocks/lvd
 Floorplan
 ---------
 
-The cell is 309.0 µm × 172.0 µm. ``lvds_ref`` spans the top. Under it, a band of 10 µm holds the Metal4 tracks that carry its outputs across. The row below has ``lvds_cmamp`` at the left edge, a supply channel of 14 µm, ``lvds_stage`` with its top aligned to the amplifier's, and ``lvds_predriver`` right of the stage with its gate straps beside the stage's gate bars. ``lvds_shifter`` sits 4 µm under the pre-driver, left sides aligned so that it stays clear of the stage, and its output rises on Metal5 through the gap to the pre-driver's input track. Its ``din`` and ``vddl`` tracks run on Metal4 to the right edge, its ground joins the stage's ground bus and its supply the pre-driver's well ring on Metal5. The area exceeds the 200 µm × 150 µm target, because ``lvds_ref`` alone is 239.6 µm wide and the level shifter, 140.2 µm wide, reaches 69.4 µm past it.
+The cell is 339.3 µm × 172.0 µm. ``lvds_ref`` spans the top. Under it, a band of 10 µm holds the Metal4 tracks that carry its outputs across. The row below has ``lvds_cmamp`` at the left edge, a supply channel of 14 µm, ``lvds_stage`` with its top aligned to the amplifier's, and ``lvds_predriver`` right of the stage with its gate straps beside the stage's gate bars. ``lvds_shifter`` sits 4 µm under the pre-driver, left sides aligned so that it stays clear of the stage, and its output rises on Metal5 through the gap to the pre-driver's input track. Its ``din`` and ``vddl`` tracks run on Metal4 to the right edge, its ground joins the stage's ground bus and its supply the pre-driver's well ring on Metal5. The area exceeds the 200 µm × 150 µm target, because ``lvds_ref`` alone is 239.6 µm wide and the level shifter, 170.5 µm wide, reaches 99.7 µm past it.
 
 The top-level wiring runs horizontally on Metal4 and vertically on Metal5, which none of the placed cells uses outside the capacitor arrays. The ``vdd`` and ``vss`` trunks are 3 µm of TopMetal1 in the channel, and each cell's supply bus is extended on its own layer into the channel and stacked up to the trunk. The outputs leave the bridge's Metal3 straps on 2 µm of Metal5 down to the bottom edge, and the sense wires reach them from the amplifier's resistor ends on Metal4 under the stage. ``glaprim/wiring.py`` keeps every wire and via stack at the kit's spacing from the placed cells and from other nets, and refuses a layout that does not.
 
@@ -25,7 +25,7 @@ The subcircuit's pins are, in order, ``din vbg outp outn vdd vddl vss``.
      - function
    * - ``din``
      - Metal4, right
-     - data input at ``vddl`` CMOS levels, high drives ``outp`` above ``outn``. The eye figures hold for an ideal source with 50 ps edges. Driven by sg13g2_buf_2 or sg13g2_buf_4 at ss_hot, the eye is 0.691 or 0.623 UI wide, under the 0.7 UI of the specification (Eye testbench, section Driven input).
+     - data input at ``vddl`` CMOS levels, high drives ``outp`` above ``outn``. It drives the level shifter's 3 µm / 6 µm thin-oxide front inverter alone, 4.5 fF at either rail at tt. The ``eye`` figures are taken with an ideal source of 50 ps edges, and the ``eye_driven`` figures with sg13g2_buf_2 or sg13g2_buf_4 on its own ``vddl`` source and 10 fF of wire (``doc/eye.rst``).
    * - ``vbg``
      - Metal5, top
      - bandgap voltage from the testbench until ``ptat_bias`` is placed
