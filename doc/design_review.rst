@@ -48,7 +48,7 @@ Findings
      - The level-shifter pull-down is weakest at ss and sf with ``vdd`` at 3.6 V and ``vddl`` at 1.08 V, which no corner covered. Only a DC bench ran there, and it shows both logic states even when the latch cannot flip.
      - medium
      - The crossing study adds ss and sf at -40 °C and 125 °C with ``vdd`` 3.6 V and ``vddl`` 1.08 V and runs the ``edge`` bench there. The ``dc`` bench reaches its states by a transient on ``din``.
-     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx``, now with ``din`` through the level shifter (at most 22.1 ps, ``doc/edge.rst``). The level shifter is sized by a kit sweep at these four crossings, and on its extracted cell it flips a lone 1 ns pulse at each of them within 541 to 936 ps (``doc/shifter.rst``). At ss_hot and at the 125 °C crossings that bit comes out 171 to 282 ps short, because the latch has not finished its release, and ``shifter_dcd`` misses at ss_hot. The ``edge`` runs at the crossings wait for study:crossings. The ``startup`` bench of ``lvds_tx``, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V. The bias core alone already runs both its ramps there in the row ``ptat_startup_cold`` (``doc/ptat_bias.rst``).
+     - The ``edge`` bench prints ``dcd_ps``, which the project row ``dcd`` holds to at most 30 ps at the five corners on the extracted ``lvds_tx``, now with ``din`` through the level shifter (at most 17.0 ps, ``doc/edge.rst``). The level shifter is sized by a kit sweep at these four crossings, and on its extracted cell it flips a lone 1 ns pulse at each of them within 521 to 748 ps (``doc/shifter.rst``). That bit comes out 16 to 54 ps long at the crossings, which no row holds, and ``shifter_dcd`` is met at the five corners. The ``edge`` runs at the crossings wait for study:crossings. The ``startup`` bench of ``lvds_tx``, listed as row:startup, will run its 1 ms ramp at ss, -40 °C and 3.0 V. The bias core alone already runs both its ramps there in the row ``ptat_startup_cold`` (``doc/ptat_bias.rst``).
    * - DR7
      - The common-mode loop closes inside ``lvds_tx``, and the extracted netlist has no point at which to break it. A phase-margin row on the extracted cell would have no value at any corner.
      - medium
@@ -90,7 +90,7 @@ The rule adopted applies to the part that is not built yet.
      - At ss, -40 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the crossing study runs only the ``dc`` and ``edge`` benches with 5 ns bits. A level shifter of 1.5 ns passes there, although a lone 1 ns bit is lost.
      - medium
      - The ``eye`` bench also runs at 1 Gbit/s at the four crossings with ``vdd`` 3.6 V and ``vddl`` 1.08 V, and the received bits are compared with the sent bits.
-     - The ``eye`` bench and its bit comparison are built, and ``din`` swings to ``vddl`` through the level shifter (``doc/eye.rst``). The runs at the four crossings wait for the crossing study and stay listed in ``signoff/pending`` as review:3.
+     - The ``eye`` bench and its bit comparison are built, and ``din`` swings to ``vddl`` through the level shifter (``doc/eye.rst``). At ss and 125 °C the eye is 0.912 UI wide with the ideal source and 0.869 UI with ``din`` from sg13g2_buf_2, with no wrong bit. The runs at the other three crossings wait for the crossing study and stay listed in ``signoff/pending`` as review:3.
    * - 4
      - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
      - high

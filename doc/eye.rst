@@ -77,7 +77,7 @@ The rows hold the eye to the limits of the specification's eye rows, with ``driv
      - ``eye_driven.bit_errors``
      - 0
 
-The rows run at ss_hot alone, where the level shifter's delay spreads most, because each extracted run takes about 6 minutes of one thread. The other corners and the crossing at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V were run once outside CI. The figures below come from ``signoff sim signoff/lvds_tx.toml`` of the ``eye_driven`` bench on the extracted ``lvds_tx`` in the working tree at commit 6bf4637, at ss_hot together with the ``shifter``, ``edge`` and ``eye`` benches, at the other corners with ``--corner tt,ff_cold,sf,fs --at drive=2,4``, and at the crossing with ``--corner ss_hot --at vdd=3.6 --at vddl=1.08 --at temp=125 --at drive=2,4``.
+The rows run at ss_hot alone, where the level shifter's delay spreads most, because each extracted run takes 5 to 6 minutes of one thread. The other corners and the crossing at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V were run once outside CI. The figures below come from ``signoff sim signoff/lvds_tx.toml`` of the ``eye_driven`` bench on the extracted ``lvds_tx`` in the working tree at commit 6bf4637, at ss_hot together with the ``shifter``, ``edge`` and ``eye`` benches, at the other corners with ``--corner tt,ff_cold,sf,fs --at drive=2,4``, and at the crossing with ``--corner ss_hot --at vdd=3.6 --at vddl=1.08 --at temp=125 --at drive=2,4``.
 
 .. list-table::
    :header-rows: 1

@@ -140,6 +140,8 @@ Two of the after-run's decks were run again alone on an idle core under ``/usr/b
 
 The benches of ``ptat_bias`` came with commit 59a65d5, whose two-core run of ``.ci/run`` took 52 min 48 s and failed in one fault (IF5 in ``doc/design_review.rst``). In that run ``ptat`` took 2.7 to 5.4 s a run, 18 s for its five corners, against the 10 s of its budget, and ``ptat_startup`` 1.5 to 9.2 s, 63 s for its twelve runs, the 1 ms ramps being the longest. The runs of ``lvds_tx`` added up to 4954 s, and ``make signoff`` took about 2823 s. The start-up bench has integrated with Gear since the CI runs of commits 373a0fb and 78f3d15 (IF6). In the two-core run of commit 8cb2fba ``ptat_startup`` took 2.4 to 29.6 s a run, 187 s for its twelve runs, the 1 µs ramps being the longest, under the 60 s a run that the architecture gives the start-up bench of ``lvds_tx``. ``ptat`` took 13 s for its five corners. The runs of ``lvds_tx`` added up to 5141 s, ``make signoff`` took 3036 s, and the whole CI 3385 s (56 min 25 s), over the 55 minutes of the architecture.
 
+The ``eye_driven`` bench came with commit 35a17b6 and runs twice, at ss_hot with sg13g2_buf_2 and sg13g2_buf_4 on ``din``. In the clean-clone run of ``.ci/run`` at commit e501579 on 8 cores, beside a second CI run held to two of them, its runs took 362 s each. The runs of ``lvds_tx`` added up to 8477 s there, against 5141 s in the two-core run of commit 8cb2fba, because the two CI runs shared the cores. ``make`` took 186 s, ``make test`` 342 s with 490 tests, ``make signoff`` 1570 s and the whole CI 35 min 6 s.
+
 CI steps on two cores
 ---------------------
 

@@ -3,9 +3,9 @@ Level shifter
 
 ``lvds_shifter`` takes ``din`` from the 1.2 V core domain to one 3.3 V signal, ``out``, high while ``din`` is high. The pre-driver makes the complement itself, from its inverter and its pass gate of equal delay (``doc/predriver.rst``), so no skew between two shifter outputs can reach the switch gates.
 
-``din`` drives one small thin-oxide inverter on ``vddl``, ``front``, and nothing else. A gate that drives ``din`` therefore sees 4.5 fF at either rail at tt, and the shape of its edge moves both data edges alike. ``front`` gives ``din_b``. An inverter of ``sg13_lv`` devices turns ``din_b`` into ``din_d``, a delayed copy of ``din``, and a thin-oxide pass gate turns it into ``din_bd``, a delayed copy of ``din_b``. Each drives an ``sg13_lv_nmos`` pull-down (``pull_a`` from ``din_d``, ``pull_b`` from ``din_bd``) under an ``sg13_hv_nmos`` cascode, whose drains are the nodes ``latch_a`` and ``latch_b`` of a cross-coupled ``sg13_hv_pmos`` pair. ``din`` high pulls ``latch_a`` low.
+``din`` drives one small thin-oxide inverter on ``vddl``, ``front``, and nothing else. A gate that drives ``din`` therefore sees 4.5 fF at either rail at tt, not the pull-downs and the pass gate behind them. ``front`` gives ``din_b``. An inverter of ``sg13_lv`` devices turns ``din_b`` into ``din_d``, a delayed copy of ``din``, and a thin-oxide pass gate turns it into ``din_bd``, a delayed copy of ``din_b``. Each drives an ``sg13_lv_nmos`` pull-down (``pull_a`` from ``din_d``, ``pull_b`` from ``din_bd``) under an ``sg13_hv_nmos`` cascode, whose drains are the nodes ``latch_a`` and ``latch_b`` of a cross-coupled ``sg13_hv_pmos`` pair. ``din`` high pulls ``latch_a`` low.
 
-The cascode gates sit on ``bias``, two diode-connected ``sg13_hv_nmos`` above ground fed by a 0.5 µm / 10 µm ``sg13_hv_pmos`` from ``vdd``, so that an off thin-oxide drain stays under ``vddl``. The gate and source capacitance of the 20 µm cascodes couples every latch edge into ``bias``, and the few µA of the bias source cannot restore it within a bit. ``bias_hold``, a thick-oxide NMOS of 120 µm² with its gate on ``bias`` and its source, drain and body on ``vss`` (about 0.52 pF), holds the node. In a study deck on the extracted cell at tt, ``bias`` fell from about 1.7 V to as low as 1.25 V at the edges without ``bias_hold`` and crept back over several nanoseconds, so the strength of the pull-downs, and with it every delay, depended on the bits before. With it ``bias`` stays within 1.60 V to 1.69 V.
+The cascode gates sit on ``bias``, two diode-connected ``sg13_hv_nmos`` above ground fed by a 0.5 µm / 10 µm ``sg13_hv_pmos`` from ``vdd``, so that an off thin-oxide drain stays under ``vddl``. The gate and source capacitance of the 20 µm cascodes couples every latch edge into ``bias``, and the 0.5 µm / 10 µm source cannot restore it within a bit. ``bias_hold``, a thick-oxide NMOS of 120 µm² with its gate on ``bias`` and its source, drain and body on ``vss`` (about 0.52 pF), holds the node. In a study deck on the extracted cell, built once without ``bias_hold``, ``bias`` fell at tt from about 1.7 V to as low as 1.25 V at the edges and crept back over several nanoseconds, so the strength of the pull-downs, and with it every delay, depended on the bits before. With it ``bias`` stays within 1.60 V to 1.69 V.
 
 A latch node falls fast through its pull-down and rises, once the other node has fallen, through the PMOS of the pair. The output stage takes each data edge from the fast fall of one latch node.
 
@@ -82,7 +82,7 @@ The pull-down is weakest with ss or sf transistors, ``vdd`` at 3.6 V and ``vddl`
      - 411.0
      - 532.4
 
-The input pass gate is then scaled against the input inverter at tt. The shifter's distortion here is the delay of ``out`` after the rising ``din`` edge less that after the falling edge. The pre-driver and the stage shorten a high bit of the ``edge`` bench by 19 to 38 ps over the corners, so the sweep aims the shifter's extracted distortion at −16 ps at tt, which lengthens a high bit by as much. The shifter bench on the extracted cell gave an offset against the sweep of −22.9 ps with a pass gate of 0.25, −19.0 ps with 0.3, −15.6 ps with 0.4 and −12.3 ps with 0.5, and the sizing takes −19 ps. It chooses 0.3, +5.8 ps in the sweep.
+The input pass gate is then scaled against the input inverter at tt. The shifter's distortion here is the delay of ``out`` after the rising ``din`` edge less that after the falling edge. The pre-driver and the stage shorten a high bit of the ``edge`` bench by 19 to 38 ps over the corners (the bench's distortion with a pass gate of 0.4, less the shifter's own distortion after long bits from a study deck on the same extracted shifter), so the sweep aims the shifter's extracted distortion at −16 ps at tt, which lengthens a high bit by as much. The shifter bench on the extracted cell gave an offset against the sweep of −22.9 ps with a pass gate of 0.25, −19.3 ps with 0.3, −15.6 ps with 0.4 and −12.3 ps with 0.5, and the sizing takes −19 ps. It chooses 0.3, +5.8 ps in the sweep.
 
 .. list-table:: distortion of a lone bit at tt in the sizing, by pass gate scale (ps)
    :header-rows: 1

@@ -425,7 +425,7 @@ SHIFTER_WIRE = {"latch_a": 25e-15, "latch_b": 25e-15, "stack_a": 12e-15, "stack_
 STAGE_WIRE = {"sense_a": 9e-15, "sense_b": 14e-15, "reset": 10e-15, "watch": 6e-15, "slow": 9e-15, "settled": 12e-15,
               "set": 12e-15, "set_pull": 4e-15, "out_pull": 6e-15}
 # duty-cycle distortion that the extraction of the layout adds at tt, from the shifter bench on the
-# extracted cell against the sweep: -22.9 ps with a pass gate of 0.25 of the inverter, -19.0 ps with 0.3,
+# extracted cell against the sweep: -22.9 ps with a pass gate of 0.25 of the inverter, -19.3 ps with 0.3,
 # -15.6 ps with 0.4 and -12.3 ps with 0.5
 EXTRACTED_DCD = -19e-12
 # The pre-driver and the stage shorten a high bit of the edge bench by 19 to 38 ps over the corners, so
