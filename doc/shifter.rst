@@ -162,7 +162,7 @@ Testbench
 
 The ``shifter`` bench (``blocks/lvds_tx/benches/shifter.sp``) holds ``din`` low for 2 ns, raises it for one bit of 1 ns with 50 ps edges and runs to 6 ns at a maximum step of 2 ps. ``out`` carries 12 fF. ngspice ``meas`` takes the mid-supply crossing of ``out`` after each ``din`` edge, and the bench prints the two delays as ``delay_ps`` and their difference as ``dcd_ps``. An output that does not flip leaves a measure without a value, which voids the run.
 
-The project's rows in ``signoff/lvds_tx.toml`` are ``shifter_delay`` (every delay at most 1000 ps, one bit time, at the five corners), ``shifter_delay_weak`` (the same at ss_hot and sf transistors with ``vdd`` 3.6 V, ``vddl`` 1.08 V, −40 °C and 125 °C) and ``shifter_dcd`` (−30 to +30 ps at the five corners). The planted fault ``bias_hold_on_vss`` wires the gate of ``bias_hold`` to ``vss`` in the layout and must fail ``shifter_dcd``. ``signoff sim`` of the bench on that fault's extracted cell, with the pass gate of 0.4, read +266 ps at ss_hot.
+The project's rows in ``signoff/lvds_tx.toml`` are ``shifter_delay`` (every delay at most 1000 ps, one bit time, at the five corners), ``shifter_delay_weak`` (the same at ss_hot and sf transistors with ``vdd`` 3.6 V, ``vddl`` 1.08 V, −40 °C and 125 °C) and ``shifter_dcd`` (−30 to +30 ps at the five corners). The planted fault ``bias_hold_on_vss`` wires the gate of ``bias_hold`` to ``vss`` in the layout and must fail ``shifter_dcd``. In the clean-clone CI run of commit e501579 the fault read −68.8 to +208.9 ps at the five corners, +208.9 ps at ss_hot.
 
 The shifter's effect on the eye is judged in ``lvds_tx`` by the ``eye`` bench and by the ``eye_driven`` bench, whose ``din`` comes from a kit core buffer (``doc/eye.rst``).
 
