@@ -100,6 +100,20 @@ def subckt_ports(netlist, name):
     return header.group(1).split() if header else None
 
 
+def instances(netlist, name):
+    """Instance name and nets of every line of one subcircuit in a rendered netlist."""
+    found, inside = {}, False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            return found
+        elif inside and fields:
+            found[fields[0]] = fields[1:-1]
+    raise ValueError(f"no subcircuit {name}")
+
+
 def rings_around_gates(gds_path):
     """The number of closed rings around gates; every gate must be inside one."""
     top_layout, top = gds.read(gds_path)

@@ -94,30 +94,16 @@ def test_stack_is_the_narrowest_that_meets_the_target(shifter):
         assert None in worst or max(worst) > sizing.SHIFTER_TARGET * 1e12
 
 
-def instances(netlist, name):
-    """Instance name and nets of every line of one subcircuit in a rendered netlist."""
-    found, inside = {}, False
-    for line in netlist.splitlines():
-        fields = line.split()
-        if fields[:2] == [".subckt", name]:
-            inside = True
-        elif inside and fields[:1] == [".ends"]:
-            return found
-        elif inside and fields:
-            found[fields[0]] = fields[1:-1]
-    raise ValueError(f"no subcircuit {name}")
-
-
 def test_din_drives_the_front_inverter_alone(shifter):
     # a gate's output edge then meets one small inverter, never the pull-downs and the pass gate
-    found = instances(shifter[3].read_text(), "lvds_shifter")
+    found = layout.instances(shifter[3].read_text(), "lvds_shifter")
     on_din = sorted(name for name, nets in found.items() if "din" in nets)
     assert on_din == ["Xfront_n", "Xfront_p"]
     assert [found[name].index("din") for name in on_din] == [1, 1]
 
 
 def test_bias_hold_is_a_gate_on_bias(shifter):
-    found = instances(shifter[3].read_text(), "lvds_shifter")
+    found = layout.instances(shifter[3].read_text(), "lvds_shifter")
     assert found["Xbias_hold"] == ["vss", "bias", "vss", "vss"]
     hold = next(d for d in shifter[0]["shifter"]["devices"] if d["name"] == "bias_hold")
     assert hold["device"] == "sg13_hv_nmos"
@@ -127,7 +113,7 @@ def test_bias_hold_is_a_gate_on_bias(shifter):
 
 def test_instances_of_a_missing_subcircuit_fail():
     with pytest.raises(ValueError):
-        instances(".subckt other a b\nX1 a b row\n.ends\n", "lvds_shifter")
+        layout.instances(".subckt other a b\nX1 a b row\n.ends\n", "lvds_shifter")
 
 
 def test_ports(shifter):

@@ -411,7 +411,7 @@ PULSE = 1e-9
 STACK_WIDTHS = [12.0, 16.0, 20.0, 24.0, 28.0]
 SHIFTER_TARGET = 650e-12
 LATCH_WIDTH = 3.0
-# din drives only the front inverter, so that neither the driver nor the din edge sets the pull-downs' timing
+# din drives only the front inverter, so a gate that drives din meets 4.5 fF, not the pull-downs behind it
 FRONT_INVERTER = (3.0, 6.0)
 INPUT_INVERTER = (6.0, 12.0)
 INPUT_PASS_SCALES = [0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6]
