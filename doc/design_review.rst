@@ -80,7 +80,7 @@ The rule adopted applies to the part that is not built yet.
      - The eye rows pass when the transmitter loses bits or inverts the data. The eye script reads only the termination waveform, so a bit dropped by a slow level shifter at ss_hot reads as a good bit of the other value. An extra inverter swaps ``outp`` and ``outn`` unseen, because VOD is a magnitude and the eye is symmetric.
      - high
      - The eye script is given the sent PRBS7 bits, classes each received bit by its sent value after one fixed delay, and fails on any wrong bit. ``din`` high means ``outp`` above ``outn``.
-     - ``glaprim/checks/eye.py`` reads the sent bits from the generator of the bench's ``din`` source, finds one delay, and prints ``bit_errors``, which the project row ``bit_errors`` (at most 0) holds at every corner. ``tests/test_eye.py`` counts a lost lone bit as one error and an inverted output as more than 50, and ``doc/eye.rst`` gives the figures after extraction. With ``din`` through the level shifter, after extraction no bit is wrong at any of the five corners at 1 Gbit/s, and at 1.6 Gbit/s five bits are lost at ss_hot, which the stretch row lists.
+     - ``glaprim/checks/eye.py`` reads the sent bits from the generator of the bench's ``din`` source, finds one delay, and prints ``bit_errors``, which the project row ``bit_errors`` (at most 0) holds at every corner. ``tests/test_eye.py`` counts a lost lone bit as one error and an inverted output as more than 50, and ``doc/eye.rst`` gives the figures after extraction. With ``din`` through the level shifter, after extraction no bit is wrong at any of the five corners at 1 Gbit/s, and at 1.6 Gbit/s 11 bits are lost at ss_hot, which closes the eye, and the stretch rows of its height and width are listed as missed.
    * - 2
      - The start-up row passes when the bias core never starts. A dead core leaves ``vptat`` near 0 V and VOS flat, which counts as settled to its own final value at once. The enable row has the same weakness.
      - high

@@ -143,7 +143,7 @@ The differential signal is ``v(rxp) − v(rxn)``, so a one must arrive positive 
    * - ``idd_ma``
      - mean current delivered by the ``vdd`` source from 16 UI to 143 UI, while ``din`` carries the pattern, integrated over the simulation's own time points
 
-Both the height and the width are set by the worst bit and the worst crossing of the pattern, never by a mean. A lost bit is counted in ``bit_errors``, and its level falls on the wrong side, so the height drops to 0 V or below. An inverted output agrees with the sent stream in at most about half the bits at any delay, and gives more than 50 errors. A crossing in the middle of a UI spreads the crossings over nearly a whole UI, so the width falls to about 0. If the differential signal never crosses 0 V, the width is printed as 0.
+Both the height and the width are set by the worst bit and the worst crossing of the pattern, never by a mean. A lost bit is counted in ``bit_errors``, and its level falls on the wrong side, so the height drops to 0 V or below. An inverted output agrees with the sent stream in at most about half the bits at any delay, and gives more than 50 errors. A crossing in the middle of a UI spreads the crossings over nearly a whole UI, so the width falls to about 0. If the differential signal never crosses 0 V, the width is printed as 0. A lost bit that never crosses 0 V adds no crossing, so the width need not fall with it. The printed width is an opening only where ``bit_errors`` is 0. With a wrong bit the eye is closed, and the width is then the spread of the crossings that remain.
 
 A missing file, an empty file, a missing column, a line with a wrong field count or with a field that is no number, a NaN, a falling time, a waveform that ends before 144 UI and a ``din`` that does not carry the stream each end the script with a message on stderr and exit status 1, so the run gives no figure. Up to ten wrong bits are listed as comment lines in the run's ``post.log``.
 
@@ -267,7 +267,7 @@ The figures at 1.6 Gbit/s come from the same sign-off run, which runs the stretc
 
 At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (ss_hot). The supply current rises with the toggle rate, by 0.3 mA at ff_cold.
 
-With ``din`` at ``vddl`` levels through the level shifter, ``signoff sim signoff/lvds_tx.toml shifter edge eye eye_driven -j 8`` in the working tree at commit 6bf4637 gives the figures below on the extracted ``lvds_tx``, with ``din`` from the ideal source of 50 ps edges. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot, 0.879 UI, 26 % over the 0.7 UI limit. ``idd`` is highest at ff_cold, 5.816 mA, 0.18 mA or 3.1 % under the limit. At ff, 125 °C, ``vdd`` 3.6 V, ``vddl`` 1.32 V and bcs passives it is 5.735 mA (``signoff sim`` of the same tree with ``--corner ff_cold --at vdd=3.6 --at vddl=1.32 --at temp=125``), and at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the width is 0.912 UI. At 1.6 Gbit/s the height row misses at ss_hot, where 11 bits are lost and the ten that the script lists are all lone bits, and it is listed in ``signoff/pending``. The bench starts every net at the schematic's operating point with ``din`` high (``doc/operating_point.rst``).
+With ``din`` at ``vddl`` levels through the level shifter, ``signoff sim signoff/lvds_tx.toml shifter edge eye eye_driven -j 8`` in the working tree at commit 6bf4637 gives the figures below on the extracted ``lvds_tx``, with ``din`` from the ideal source of 50 ps edges. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot, 0.879 UI, 26 % over the 0.7 UI limit. ``idd`` is highest at ff_cold, 5.816 mA, 0.18 mA or 3.1 % under the limit. At ff, 125 °C, ``vdd`` 3.6 V, ``vddl`` 1.32 V and bcs passives it is 5.735 mA (``signoff sim`` of the same tree with ``--corner ff_cold --at vdd=3.6 --at vddl=1.32 --at temp=125``), and at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the width is 0.912 UI with no wrong bit (``--corner ss_hot --at vdd=3.6 --at vddl=1.08 --at temp=125``). At 1.6 Gbit/s the eye is closed at ss_hot, where 11 bits are lost and the ten that the script lists are all lone bits. The script prints a width of 0.468 UI there, the spread of the crossings that remain, and sign-off reads it as meeting the 0.01 UI limit. The table gives that width as closed, and both 1.6 Gbit/s rows, ``eye_height_1g6`` and ``eye_width_1g6``, are listed as missed at ss_hot in ``signoff/pending``. The eye at 1.6 Gbit/s is closed at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V as well, where 4 high bits are lost and the height is −203.2 mV. The bench starts every net at the schematic's operating point with ``din`` high (``doc/operating_point.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,7 @@ With ``din`` at ``vddl`` levels through the level shifter, ``signoff sim signoff
      - 0
      - 4.473
      - −620.9
-     - 0.468
+     - closed
      - 11
    * - ff_cold
      - 770.3

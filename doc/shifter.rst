@@ -217,7 +217,7 @@ The figures are from ``signoff sim signoff/lvds_tx.toml shifter edge eye eye_dri
 
 All three rows are met. The slowest delay is 774.7 ps at ss_hot, 22.5 % under the 1000 ps of ``shifter_delay``, and 747.7 ps at the crossings, 25.2 % under it. The distortion lies within −16.0 and −4.9 ps at the five corners, 14 ps inside the −30 ps limit, which is 23 % of the window of ``shifter_dcd``. At the −40 °C crossings with ``vdd`` at 3.6 V a lone bit comes out 28 to 54 ps long, which no row holds. The ``edge`` bench reads a ``dcd`` of 1.4 to 17.0 ps at the termination, and the eye is 0.879 UI wide at ss_hot with the ideal source and 0.815 UI with sg13g2_buf_2 (``doc/edge.rst``, ``doc/eye.rst``).
 
-The slowest delay is still above the 625 ps of one 1.6 Gbit/s bit that the plan set. At ss_hot the stretch eye at 1.6 Gbit/s has 11 wrong bits, and the ten that the eye script lists are all lone bits of 625 ps. The miss stays listed in ``signoff/pending``.
+The slowest delay is still above the 625 ps of one 1.6 Gbit/s bit that the plan set. At ss_hot the stretch eye at 1.6 Gbit/s has 11 wrong bits, and the ten that the eye script lists are all lone bits of 625 ps. The eye is closed there, and both stretch rows of the 1.6 Gbit/s eye stay listed in ``signoff/pending``.
 
 Operating point
 ---------------
