@@ -90,7 +90,7 @@ The rule adopted applies to the part that is not built yet.
      - At ss, -40 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the crossing study runs only the ``dc`` and ``edge`` benches with 5 ns bits. A level shifter of 1.5 ns passes there, although a lone 1 ns bit is lost.
      - medium
      - The ``eye`` bench also runs at 1 Gbit/s at the four crossings with ``vdd`` 3.6 V and ``vddl`` 1.08 V, and the received bits are compared with the sent bits.
-     - The ``eye`` bench and its bit comparison are built, and ``din`` swings to ``vddl`` through the level shifter (``doc/eye.rst``). At ss and 125 °C the eye is 0.912 UI wide with the ideal source and 0.869 UI with ``din`` from sg13g2_buf_2, with no wrong bit. The runs at the other three crossings wait for the crossing study and stay listed in ``signoff/pending`` as review:3.
+     - The ``eye`` bench and its bit comparison are built, and ``din`` swings to ``vddl`` through the level shifter (``doc/eye.rst``). At ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the eye is 0.912 UI wide with the ideal source and 0.869 UI with ``din`` from sg13g2_buf_2, with no wrong bit. The runs at the other three crossings wait for the crossing study and stay listed in ``signoff/pending`` as review:3.
    * - 4
      - With sense resistors of 10 kΩ and 14 kΩ the settled VOS differs between the states by 348 mV × 4/24 = 58 mV, which fails the 50 mV limit. A few ns after ``din`` flips the amplifier has hardly moved, so ``dvos`` reads near 0.
      - high
