@@ -267,7 +267,11 @@ The figures at 1.6 Gbit/s come from the same sign-off run, which runs the stretc
 
 At 1.6 Gbit/s the eye is as high as at 1 Gbit/s and at most 0.022 UI narrower (ss_hot). The supply current rises with the toggle rate, by 0.3 mA at ff_cold.
 
-With ``din`` at ``vddl`` levels through the level shifter, ``signoff sim signoff/lvds_tx.toml shifter edge eye eye_driven -j 8`` in the working tree at commit 6bf4637 gives the figures below on the extracted ``lvds_tx``, with ``din`` from the ideal source of 50 ps edges. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot, 0.879 UI, 26 % over the 0.7 UI limit. ``idd`` is highest at ff_cold, 5.816 mA, 0.18 mA or 3.1 % under the limit. At ff, 125 °C, ``vdd`` 3.6 V, ``vddl`` 1.32 V and bcs passives it is 5.735 mA (``signoff sim`` of the same tree with ``--corner ff_cold --at vdd=3.6 --at vddl=1.32 --at temp=125``), and at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the width is 0.912 UI with no wrong bit (``--corner ss_hot --at vdd=3.6 --at vddl=1.08 --at temp=125``). At 1.6 Gbit/s the eye is closed at ss_hot, where 11 bits are lost and the ten that the script lists are all lone bits. The script prints a width of 0.468 UI there, the spread of the crossings that remain, and sign-off reads it as meeting the 0.01 UI limit. The table gives that width as closed, and both 1.6 Gbit/s rows, ``eye_height_1g6`` and ``eye_width_1g6``, are listed as missed at ss_hot in ``signoff/pending``. The eye at 1.6 Gbit/s is closed at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V as well, where 4 high bits are lost and the height is −203.2 mV. The bench starts every net at the schematic's operating point with ``din`` high (``doc/operating_point.rst``).
+With ``din`` at ``vddl`` levels through the level shifter, ``signoff sim signoff/lvds_tx.toml shifter edge eye eye_driven -j 8`` in the working tree at commit 6bf4637 gives the figures below on the extracted ``lvds_tx``, with ``din`` from the ideal source of 50 ps edges. All four rows are met at 1 Gbit/s at every corner, and no bit is wrong. The width is narrowest at ss_hot, 0.879 UI, 26 % over the 0.7 UI limit. ``idd`` is highest at ff_cold, 5.816 mA, 0.18 mA or 3.1 % under the limit. At ff, 125 °C, ``vdd`` 3.6 V, ``vddl`` 1.32 V and bcs passives it is 5.735 mA (``signoff sim`` of the same tree with ``--corner ff_cold --at vdd=3.6 --at vddl=1.32 --at temp=125``), and at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V the width is 0.912 UI with no wrong bit (``--corner ss_hot --at vdd=3.6 --at vddl=1.08 --at temp=125``).
+
+At 1.6 Gbit/s the eye is closed at ss_hot, where 11 bits are lost and the ten that the script lists are all lone bits. The script prints a width of 0.468 UI there, the spread of the crossings that remain, and sign-off reads it as meeting the 0.01 UI limit. The table gives that width as closed, and both 1.6 Gbit/s rows, ``eye_height_1g6`` and ``eye_width_1g6``, are listed as missed at ss_hot in ``signoff/pending``. The eye at 1.6 Gbit/s is closed at ss, 125 °C, ``vdd`` 3.6 V and ``vddl`` 1.08 V as well, where 4 high bits are lost and the height is −203.2 mV.
+
+The bench starts every net at the schematic's operating point with ``din`` high (``doc/operating_point.rst``).
 
 .. list-table::
    :header-rows: 1

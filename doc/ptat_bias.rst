@@ -260,7 +260,7 @@ Linearity
 
 ``ptat_linearity`` misses its 1 % stretch limit at every corner, by most at ff_cold. In every sweep the worst step is the last one, from 120 to 125 °C, where the slope of ``vptat`` has risen by 11 to 25 % over the end-point slope. The sizing's ideal core, in which every branch is fed the same current from a table over temperature, gives 4.05 % at tt from the npn13G2 model alone, so the metric cannot reach 1 % without a curvature correction. Most of the rest comes from Q2. Its collector sits at ``pc``, two PMOS gate voltages under ``vdd``, and its collector-base voltage grows from 0.80 V at −40 °C to 1.31 V at 125 °C at tt as VBE and the PMOS gate voltages fall, which raises its collector current against that of the diode-connected Q1. On a schematic of the core drawn for the study, lowering ``vdd`` to 2.8, 2.5 and 2.3 V lowered that voltage and gave 9.6, 8.0 and 7.8 % against 19.4 % at 3.3 V. An NMOS cascode under Q2 that would hold its collector near its base, with its gate on ``vbg`` or on taps 50 and 45 of R2, lost the operating point of the sweep at tt and ff_cold and found the zero-current state at ss_hot, and was not kept. By hand, even ``vbg`` lies only IPTAT × R2 = 0.30 V above ``b`` at −40 °C, less than the cascode's gate voltage of about 0.6 V, so such a cascode puts Q2's collector under its base there. The runs did not show at which point of the sweep the operating point was lost. A gate one NMOS gate voltage above ``b`` would need a diode-connected NMOS in the branch of Q1, which would raise ``vbg`` by that voltage and move the input of the reference chain's opamp, sized for about 1.02 V. ``signoff/pending`` lists the row as stretch:ptat_linearity.
 
-The sweep runs upwards from −40 °C, and it does not find the operating point on every extraction. In the clean-clone CI run of commit 169bfe3 at sf, ngspice's gmin and source stepping failed after the first point and its transient operating point took over. From −30 °C on the sweep then kept ``vptat`` 8 to 16 % high, 0.488 V against 0.442 V at −30 °C, and ``ptat_linearity`` read 354.85 % against 18.95 % in the CI runs of commits e501579, bc0734b and 0be963e. On the deck of commit 169bfe3 a gmin or an abstol of 1e-15 gave 0.457 or 0.469 V at −30 °C and a reltol of 1e-8 gave 0.488 V again, so these states are not one second operating point. Swept down from 125 °C, the decks of both extractions gave the earlier figures within 0.1 mV under each of these settings. The bench is not mended yet, and ``signoff/pending`` lists it as bench:ptat_sweep.
+The sweep runs upwards from −40 °C, and it does not find the operating point on every extraction. On the extraction of the clean-clone CI run of commit 169bfe3, ngspice's stepping failed after the first point at sf, and the sweep then kept ``vptat`` 8 to 16 % high and read ``ptat_linearity`` as 354.85 %. Swept down from 125 °C, the decks of that extraction and of the one before gave the same figures within 0.1 mV. The bench is not mended yet, and ``signoff/pending`` lists it with its runs as bench:ptat_sweep.
 
 Start-up without the kick
 -------------------------
